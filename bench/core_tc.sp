@@ -1,0 +1,68 @@
+core_tc: output against temperature at each of the 32 trim codes
+.include ../spice/elkora_core.sp
+.include ../spice/elkora_buffer.sp
+.param vdd=1.8
+
+Vsup vdda 0 {vdd}
+Xcore vdda 0 vref tn4 tn3 tn2 tn1 tn0 elkora_core
+
+* trim pins held to a rail through 10k; alter picks the rail
+Rh4 vdda tn4 10k
+Rl4 tn4 0 1e15
+Rh3 vdda tn3 10k
+Rl3 tn3 0 1e15
+Rh2 vdda tn2 10k
+Rl2 tn2 0 1e15
+Rh1 vdda tn1 10k
+Rl1 tn1 0 1e15
+Rh0 vdda tn0 10k
+Rl0 tn0 0 1e15
+
+* next stage: the buffer, powered down
+Xbuf vdda 0 0 vdda nbias vref vout elkora_buffer
+Rnb vdda nbias 1e12
+Cout vout 0 5p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+
+let code = 0
+while code < 32
+  let bit = 0
+  while bit < 5
+    let on = floor(code / 2^bit) % 2
+    alter rh$&bit = 10e3 + on * 1e15
+    alter rl$&bit = 1e15 - on * (1e15 - 10e3)
+    let bit = bit + 1
+  end
+  set name = core_tc_$&code
+  dc temp 0 70 5
+  wrdata $name v(vref)
+  destroy dc1
+  setplot op1
+  let code = code + 1
+end
+
+* code 16 again with abstol and gmin ten times lower
+alter rh4 = 1e15
+alter rl4 = 10e3
+alter rh3 = 10e3
+alter rl3 = 1e15
+alter rh2 = 10e3
+alter rl2 = 1e15
+alter rh1 = 10e3
+alter rl1 = 1e15
+alter rh0 = 10e3
+alter rl0 = 1e15
+op
+let coarse = v(vref)
+option abstol=1e-16 gmin=1e-16
+op
+let fine = v(vref)
+let shift = abs(op3.fine - op2.coarse) * 1e3
+echo "solver_shift_mv = $&shift"
+.endc
+.end

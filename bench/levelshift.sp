@@ -1,0 +1,61 @@
+elkora level shifter: delay, power-up state without vddd, static current
+
+.param vdd=1.8 vdd_logic=1.2 ramp=1m
+.csparam vdd_a={vdd}
+.csparam vdd_l={vdd_logic}
+.csparam tstop={ramp + 100u}
+.csparam tsettled={ramp + 90u}
+
+* flip case
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd_logic}
+Vin drive 0 PULSE(0 {vdd_logic} 1u 1n 1n 2u 20u)
+Rin drive in 1k
+Xshift vddd vdda 0 in out out_b elkora_levelshift
+* gate loads of the bias and buffer enables
+Cout out 0 20f
+Coutb out_b 0 20f
+
+* power-up case: vdda ramps while vddd is held at 0
+Vramp vdda_ramp 0 PWL(0 0 {ramp} {vdd})
+Vddd_off vddd_off 0 0
+Rin_off in_off 0 1k
+Xramp vddd_off vdda_ramp 0 in_off out_off out_b_off elkora_levelshift
+Cout_off out_off 0 20f
+Coutb_off out_b_off 0 20f
+
+.control
+set num_threads=1
+save v(in) v(out) v(out_off) v(out_b_off) vdda#branch
+tran 10n $&tstop 0 1u
+
+let flip_rise = 1e6
+let flip_fall = 1e6
+let half_l = vdd_l / 2
+let half_a = vdd_a / 2
+meas tran flip_rise trig v(in) val=$&half_l rise=1 targ v(out) val=$&half_a rise=1
+meas tran flip_fall trig v(in) val=$&half_l fall=1 targ v(out) val=$&half_a fall=1
+let flip_worst = flip_rise
+if flip_fall > flip_rise
+  let flip_worst = flip_fall
+end
+let flip_worst = flip_worst * 1e9
+echo "flip_ns = $&flip_worst"
+
+let idd_high = 1
+let idd_low = 1
+meas tran idd_high find vdda#branch at=2.9u
+meas tran idd_low find vdda#branch at=4.9u
+let idd_worst = abs(idd_high)
+if abs(idd_low) > idd_worst
+  let idd_worst = abs(idd_low)
+end
+let idd_worst = idd_worst * 1e12
+echo "idd_static_pa = $&idd_worst"
+
+let out_end = -1
+meas tran out_end find v(out_off) at=$&tsettled
+echo "out_off_v = $&out_end"
+.endc
+
+.end

@@ -1,0 +1,137 @@
+"""Figures from the files that a bench wrote: python3 -m elkora.post BENCH [FOLDER]."""
+
+import os
+import sys
+
+from elkora import measure
+
+CODES = range(32)
+
+
+def _curves(folder, stem, codes):
+    curves = {}
+    for code in codes:
+        columns = measure.read_columns(os.path.join(folder, f"{stem}_{code}"), ["v(vref)"])
+        scale = next(iter(columns))
+        curves[code] = (columns[scale], columns["v(vref)"])
+    return curves
+
+
+def core_tc(folder):
+    curves = _curves(folder, "core_tc", CODES)
+    tc = {code: measure.box_tc_ppm(*curve) for code, curve in curves.items()}
+    code = measure.best(tc)
+    temps, volts = curves[code]
+    return {
+        "tc_best_ppm": tc[code],
+        "best_code": code,
+        "tc_untrimmed_ppm": tc[16],
+        "vref_mv": measure.value_at(temps, volts, 27) * 1e3,
+    }
+
+
+def core_ls(folder):
+    curves = _curves(folder, "core_ls", CODES)
+    sensitivity = {code: measure.line_sensitivity_pct_per_v(*curve) for code, curve in curves.items()}
+    code = measure.worst(sensitivity)
+    return {"ls_pct_per_v": sensitivity[code], "ls_worst_code": code}
+
+
+STARTUP_CODES = (0, 16, 31)
+
+
+def core_startup(folder):
+    times = {}
+    for code in STARTUP_CODES:
+        columns = measure.read_columns(os.path.join(folder, f"core_startup_{code}"), ["v(vref)"])
+        final = float(open(os.path.join(folder, f"core_startup_final_{code}")).read())
+        times[code] = measure.settle_time(columns["time"], columns["v(vref)"], final, 1e-3, start=0.0)
+    code = measure.worst(times)
+    return {"settle_s": times[code], "settle_slowest_code": code}
+
+
+def bias_start(folder):
+    columns = measure.read_columns(os.path.join(folder, "bias_start.dat"), ["v(en)", "i(vibias)"])
+    time, enable, current = columns["time"], columns["v(en)"], columns["i(vibias)"]
+    level = (max(enable) + min(enable)) / 2
+    rises, falls, start = [], [], time[0]
+    while True:
+        try:
+            rise = measure.first_crossing(time, enable, level, rising=True, start=start)
+        except measure.MeasureError:
+            break
+        rises.append(rise)
+        try:
+            fall = measure.first_crossing(time, enable, level, rising=False, start=rise)
+        except measure.MeasureError:
+            fall = time[-1]
+        falls.append(fall)
+        start = fall
+        if fall >= time[-1]:
+            break
+    if len(rises) < 2:
+        raise measure.MeasureError(f"{len(rises)} enables in the record, two needed")
+    starts = {}
+    for index, (rise, fall) in enumerate(zip(rises, falls)):
+        window = [(t, i) for t, i in zip(time, current) if rise <= t <= fall]
+        if len(window) < 3:
+            raise measure.MeasureError(f"enable {index + 1} holds {len(window)} points")
+        final = measure.value_at(time, current, fall - (fall - rise) * 0.02)
+        band = abs(final) * 0.05
+        starts[index] = measure.settle_time(*zip(*window), final, band, start=rise)
+    index = measure.worst(starts)
+    return {"start_us": starts[index] * 1e6, "start_worst_enable": index + 1}
+
+
+def wake(folder):
+    columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "v(vref)", "v(ready)", "v(enable)"])
+    time = columns["time"]
+    vout, vref = columns["v(vout)"], columns["v(vref)"]
+    logic = max(columns["v(enable)"])
+    enable = measure.first_crossing(time, columns["v(enable)"], logic / 2, rising=True)
+    ready = measure.first_crossing(time, columns["v(ready)"], logic / 2, rising=True, start=enable)
+    before = measure.value_at(time, vref, enable - 0.1e-6)
+    late = time[-1]
+    final = measure.value_at(time, vout, late) - measure.value_at(time, vref, late) + before
+    error = measure.value_at(time, vout, enable + 20e-6) - final
+    settled = enable + measure.settle_time(time, vout, final, 1e-3, start=enable)
+    kick = measure.value_at(time, vref, late) - before
+    return {
+        "settle_error_mv": abs(error) * 1e3,
+        "ready_margin_us": (ready - settled) * 1e6,
+        "vout_mv": final * 1e3,
+        "vref_kick_mv": abs(kick) * 1e3,
+        "settle_us": (settled - enable) * 1e6,
+        "ready_us": (ready - enable) * 1e6,
+    }
+
+
+BENCHES = {
+    "core_tc": core_tc,
+    "core_ls": core_ls,
+    "core_startup": core_startup,
+    "bias_start": bias_start,
+    "wake": wake,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m elkora.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
