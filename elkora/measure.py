@@ -38,6 +38,16 @@ def line_sensitivity_pct_per_v(supplies, volts):
     return (max(volts) - min(volts)) / (mean * (supplies[-1] - supplies[0])) * 100
 
 
+def line_fit(xs, ys):
+    """Least-squares slope and intercept."""
+    xs, ys = _checked(xs, ys)
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def best(figures):
     """The key with the smallest figure; the lowest key wins a tie."""
     if not figures:

@@ -17,6 +17,21 @@ def _curves(folder, stem, codes):
     return curves
 
 
+ZERO_CELSIUS = 273.15
+PAIRS = {"v(vw)": "", "v(vl)": "length_", "v(vn)": "width_"}
+
+
+def device_step(folder):
+    columns = measure.read_columns(os.path.join(folder, "device_step"), list(PAIRS))
+    temps = columns["temp-sweep"]
+    figures = {}
+    for column, prefix in PAIRS.items():
+        slope, intercept = measure.line_fit(temps, columns[column])
+        figures[f"{prefix}step_mv"] = (intercept - slope * ZERO_CELSIUS) * 1e3
+        figures[f"{prefix}step_slope_uv_per_k"] = slope * 1e6
+    return figures
+
+
 def core_tc(folder):
     curves = _curves(folder, "core_tc", CODES)
     tc = {code: measure.box_tc_ppm(*curve) for code, curve in curves.items()}
@@ -107,6 +122,7 @@ def wake(folder):
 
 
 BENCHES = {
+    "device_step": device_step,
     "core_tc": core_tc,
     "core_ls": core_ls,
     "core_startup": core_startup,
