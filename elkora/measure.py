@@ -59,7 +59,7 @@ def worst(figures):
     """The key with the largest figure; the lowest key wins a tie."""
     if not figures:
         raise MeasureError("nothing to choose from")
-    return max(sorted(figures, reverse=True), key=lambda key: figures[key])
+    return max(sorted(figures), key=lambda key: figures[key])
 
 
 def value_at(times, values, when):
@@ -111,7 +111,9 @@ def first_crossing(times, values, level, rising=True, start=None):
             continue
         crossed = v0 < level <= v1 if rising else v0 > level >= v1
         if crossed:
-            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+            when = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+            if when >= start:
+                return when
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g}")
 
 

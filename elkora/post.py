@@ -93,7 +93,7 @@ def bias_start(folder):
             raise measure.MeasureError(f"enable {index + 1} holds {len(window)} points")
         final = measure.value_at(time, current, fall - (fall - rise) * 0.02)
         band = abs(final) * 0.05
-        starts[index] = measure.settle_time(*zip(*window), final, band, start=rise)
+        starts[index] = measure.settle_time(*zip(*window), final, band) + window[0][0] - rise
     index = measure.worst(starts)
     return {"start_us": starts[index] * 1e6, "start_worst_enable": index + 1}
 

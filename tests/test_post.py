@@ -1,0 +1,144 @@
+import math
+
+import pytest
+
+from elkora import measure, post
+
+
+def write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def temps():
+    return [5.0 * index for index in range(15)]
+
+
+@pytest.mark.parametrize("flat", [7, 20])
+def test_core_tc_picks_the_flattest_code(tmp_path, flat):
+    for code in range(32):
+        slope = (code - flat) * 2e-6
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)"], [(t, 0.2 + slope * (t - 27)) for t in temps()])
+    figures = post.core_tc(str(tmp_path))
+    assert figures["best_code"] == flat
+    assert figures["tc_best_ppm"] == pytest.approx(0.0, abs=1e-9)
+    slope = (16 - flat) * 2e-6
+    # code 16 spans |slope| x 70 C around a mean of 0.2 V + slope x (35 - 27) C
+    assert figures["tc_untrimmed_ppm"] == pytest.approx(abs(slope) / (0.2 + slope * 8) * 1e6, rel=1e-6)
+    assert figures["vref_mv"] == pytest.approx(200.0)
+
+
+def test_core_tc_needs_every_code(tmp_path):
+    for code in range(31):
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)"], [(t, 0.2) for t in temps()])
+    with pytest.raises(measure.MeasureError):
+        post.core_tc(str(tmp_path))
+
+
+@pytest.mark.parametrize("steep", [4, 29])
+def test_core_ls_picks_the_steepest_code(tmp_path, steep):
+    supplies = [1.5 + 0.1 * index for index in range(19)]
+    for code in range(32):
+        slope = 2e-3 if code == steep else 1e-4
+        write(tmp_path / f"core_ls_{code}", ["v-sweep", "v(vref)"], [(v, 0.2 + slope * (v - 1.5)) for v in supplies])
+    figures = post.core_ls(str(tmp_path))
+    assert figures["ls_worst_code"] == steep
+    assert figures["ls_pct_per_v"] == pytest.approx(3.6e-3 / (0.2018 * 1.8) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow", [0, 31])
+def test_core_startup_reports_the_slowest_code(tmp_path, slow):
+    times = [0.001 * index for index in range(801)]
+    for code in post.STARTUP_CODES:
+        tau = 0.05 if code == slow else 0.01
+        write(tmp_path / f"core_startup_{code}", ["time", "v(vref)"], [(t, 0.2 * (1 - math.exp(-t / tau))) for t in times])
+        (tmp_path / f"core_startup_final_{code}").write_text("0.2\n")
+    figures = post.core_startup(str(tmp_path))
+    assert figures["settle_slowest_code"] == slow
+    assert figures["settle_s"] == pytest.approx(0.05 * math.log(200), rel=1e-2)
+
+
+def test_core_startup_fails_without_its_final_value(tmp_path):
+    for code in post.STARTUP_CODES:
+        write(tmp_path / f"core_startup_{code}", ["time", "v(vref)"], [(0.0, 0.0), (0.5, 0.2)])
+    with pytest.raises(OSError):
+        post.core_startup(str(tmp_path))
+
+
+def test_device_step_extrapolates_to_zero_kelvin(tmp_path):
+    rows = []
+    for t in temps():
+        kelvin = t + 273.15
+        rows.append((t, 0.150 + 50e-6 * kelvin, 0.060 - 20e-6 * kelvin, 0.1))
+    write(tmp_path / "device_step", ["temp-sweep", "v(vw)", "v(vl)", "v(vn)"], rows)
+    figures = post.device_step(str(tmp_path))
+    assert figures["step_mv"] == pytest.approx(150.0)
+    assert figures["step_slope_uv_per_k"] == pytest.approx(50.0)
+    assert figures["length_step_mv"] == pytest.approx(60.0)
+    assert figures["length_step_slope_uv_per_k"] == pytest.approx(-20.0)
+
+
+def bias_record(path, taus):
+    rows, step = [], 10e-9
+    edges = [(2e-6, 12e-6), (22e-6, 32e-6)]
+    for index in range(3200):
+        t = index * step
+        enable, current = 0.0, 0.0
+        for (rise, fall), tau in zip(edges, taus):
+            if rise <= t < fall:
+                enable = 1.8
+                current = 200e-9 * (1 - math.exp(-(t - rise) / tau))
+        rows.append((t, enable, current))
+    # edges of 10 ns
+    write(path, ["time", "v(en)", "i(vibias)"], rows)
+
+
+@pytest.mark.parametrize("taus,worst", [((1e-6, 0.3e-6), 1), ((0.3e-6, 1e-6), 2)])
+def test_bias_start_takes_the_slower_enable(tmp_path, taus, worst):
+    bias_record(tmp_path / "bias_start.dat", taus)
+    figures = post.bias_start(str(tmp_path))
+    assert figures["start_worst_enable"] == worst
+    assert figures["start_us"] == pytest.approx(math.log(20), rel=2e-2)
+
+
+def test_bias_start_needs_two_enables(tmp_path):
+    rows = [(index * 1e-7, 1.8 if index > 10 else 0.0, 1e-7) for index in range(100)]
+    write(tmp_path / "bias_start.dat", ["time", "v(en)", "i(vibias)"], rows)
+    with pytest.raises(measure.MeasureError):
+        post.bias_start(str(tmp_path))
+
+
+def wake_record(path, kick, tau, ready_at):
+    rows = []
+    for index in range(6001):
+        t = index * 10e-9
+        enable = 1.2 if t >= 5e-6 else 0.0
+        vref = 0.2 + (kick if t >= 5e-6 else 0.0)
+        vout = 0.0 if t < 7e-6 else vref + 0.001 - (vref + 0.001) * math.exp(-(t - 7e-6) / tau)
+        ready = 1.2 if t >= ready_at else 0.0
+        rows.append((t, vout, vref, ready, enable))
+    write(path, ["time", "v(vout)", "v(vref)", "v(ready)", "v(enable)"], rows)
+
+
+def test_wake_figures(tmp_path):
+    wake_record(tmp_path / "wake.dat", 0.0004, 1e-6, 35e-6)
+    figures = post.wake(str(tmp_path))
+    # final is vout(late) - vref(late) + vref before enable: 201 mV, kick included as error
+    assert figures["vout_mv"] == pytest.approx(201.0, abs=1e-3)
+    assert figures["vref_kick_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["settle_error_mv"] == pytest.approx(0.4, abs=1e-3)
+    settle = 2e-6 + 1e-6 * math.log(0.2014 / 0.0014)
+    assert figures["settle_us"] == pytest.approx(settle * 1e6, rel=1e-2)
+    assert figures["ready_margin_us"] == pytest.approx(30.0 - settle * 1e6, rel=1e-2)
+
+
+def test_wake_ready_before_settling_is_negative(tmp_path):
+    wake_record(tmp_path / "wake.dat", 0.0, 3e-6, 10e-6)
+    assert post.wake(str(tmp_path))["ready_margin_us"] < 0
+
+
+def test_main_fails_on_a_missing_record(tmp_path, capsys):
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2
