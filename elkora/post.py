@@ -99,9 +99,9 @@ def bias_start(folder):
 
 
 def wake(folder):
-    columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "v(vref)", "v(ready)", "v(enable)"])
+    columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "vref", "v(ready)", "v(enable)"])
     time = columns["time"]
-    vout, vref = columns["v(vout)"], columns["v(vref)"]
+    vout, vref = columns["v(vout)"], columns["vref"]
     logic = max(columns["v(enable)"])
     enable = measure.first_crossing(time, columns["v(enable)"], logic / 2, rising=True)
     ready = measure.first_crossing(time, columns["v(ready)"], logic / 2, rising=True, start=enable)

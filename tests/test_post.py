@@ -119,7 +119,7 @@ def wake_record(path, kick, tau, ready_at):
         vout = 0.0 if t < 7e-6 else vref + 0.001 - (vref + 0.001) * math.exp(-(t - 7e-6) / tau)
         ready = 1.2 if t >= ready_at else 0.0
         rows.append((t, vout, vref, ready, enable))
-    write(path, ["time", "v(vout)", "v(vref)", "v(ready)", "v(enable)"], rows)
+    write(path, ["time", "v(vout)", "vref", "v(ready)", "v(enable)"], rows)
 
 
 def test_wake_figures(tmp_path):

@@ -1,0 +1,44 @@
+wake: whole circuit from reset, enable a quarter cycle after a clock edge, 5 pF
+.include ../spice/elkora_top.sp
+.param vdd=1.8 vdd_logic=1.2
+
+Vsup vdda 0 {vdd}
+Vlogic vddd 0 {vdd_logic}
+
+Xtop vdda vddd 0 vout tn4 tn3 tn2 tn1 tn0 clk rst_n enable wc5 wc4 wc3 wc2 wc1 wc0 ready elkora_top
+Cload vout 0 5p
+
+* code 16: unit 4 on
+Rt4 tn4 0 10k
+Rt3 tn3 vdda 10k
+Rt2 tn2 vdda 10k
+Rt1 tn1 vdda 10k
+Rt0 tn0 vdda 10k
+
+* wake_cycles = 0 selects the default count
+Rw5 wc5 0 10k
+Rw4 wc4 0 10k
+Rw3 wc3 0 10k
+Rw2 wc2 0 10k
+Rw1 wc1 0 10k
+Rw0 wc0 0 10k
+
+* 1 MHz clock with rising edges at 0.5 us + n us; enable 250 ns after the edge at 10.5 us
+Vclk clk_src 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
+Rclk clk_src clk 1k
+Vrst rst_src 0 pwl(0 0 1u 0 1.005u {vdd_logic})
+Rrst rst_src rst_n 1k
+Ven enable_src 0 pwl(0 0 10.75u 0 10.755u {vdd_logic})
+Ren enable_src enable 1k
+Cready ready 0 5f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vout) v(xtop.vref) v(ready) v(enable)
+tran 20n 60u 0 20n
+let vref = v(xtop.vref)
+wrdata wake.dat v(vout) vref v(ready) v(enable)
+.endc
+.end
