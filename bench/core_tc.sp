@@ -64,5 +64,19 @@ op
 let fine = v(vref)
 let shift = abs(op3.fine - op2.coarse) * 1e3
 echo "solver_shift_mv = $&shift"
+
+* code 16 at 70 C with and without the n-well to substrate diodes
+option abstol=1e-15 gmin=1e-15 temp=70
+op
+let hot = v(vref)
+alterparam elkora_core wells=1e-6
+reset
+option temp=70
+alter rh4 = 1e15
+alter rl4 = 10e3
+op
+let bare = v(vref)
+let well_shift = abs(op4.hot - op5.bare) * 1e3
+echo "well_shift_mv = $&well_shift"
 .endc
 .end

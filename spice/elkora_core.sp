@@ -1,5 +1,5 @@
 * elkora_core: all-pMOS picowatt reference
-.subckt elkora_core vdda vss vref trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
+.subckt elkora_core vdda vss vref trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 wells=1
 
 * pre-regulator
 XM3 vcas3 vdda vdda vdda sg13_hv_pmos w=360u l=0.45u ng=2400 * twice m8, same finger: tracks m8 at every corner
@@ -29,16 +29,16 @@ XMT4 vss trim_n4 vbot vbot sg13_hv_pmos w=320u l=2u ng=32
 XCREF vref vss cap_cmim w=40u l=40u * 2.4 pF: start-up against enable kick
 
 * n-well to substrate diodes
-XDW3 vdda vss ddnwpsub w=40u l=20u
-XDW3C vcas3 vss ddnwpsub w=40u l=20u
-XDWD1 vreg vss ddnwpsub w=4u l=12u
-XDWD2 vd1 vss ddnwpsub w=4u l=12u
-XDW8 vreg vss ddnwpsub w=40u l=12u
-XDW8C vcas8 vss ddnwpsub w=40u l=12u
-XDWA nodea vss ddnwpsub w=12u l=12u
-XDW4 gate vss ddnwpsub w=3u l=6u
-XDW5A vref vss ddnwpsub w=30u l=30u
-XDW5B vbot vss ddnwpsub w=42u l=42u
+XDW3 vdda vss ddnwpsub w=40u l=20u mf={wells}
+XDW3C vcas3 vss ddnwpsub w=40u l=20u mf={wells}
+XDWD1 vreg vss ddnwpsub w=4u l=12u mf={wells}
+XDWD2 vd1 vss ddnwpsub w=4u l=12u mf={wells}
+XDW8 vreg vss ddnwpsub w=40u l=12u mf={wells}
+XDW8C vcas8 vss ddnwpsub w=40u l=12u mf={wells}
+XDWA nodea vss ddnwpsub w=12u l=12u mf={wells}
+XDW4 gate vss ddnwpsub w=3u l=6u mf={wells}
+XDW5A vref vss ddnwpsub w=30u l=30u mf={wells}
+XDW5B vbot vss ddnwpsub w=42u l=42u mf={wells}
 
 * wire estimates
 CWREG vreg vss 5f
