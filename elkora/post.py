@@ -88,10 +88,12 @@ def bias_start(folder):
         raise measure.MeasureError(f"{len(rises)} enables in the record, two needed")
     starts = {}
     for index, (rise, fall) in enumerate(zip(rises, falls)):
-        window = [(t, i) for t, i in zip(time, current) if rise <= t <= fall]
+        # the disable edge disturbs the pin current, so the record ends where final is taken
+        end = fall - (fall - rise) * 0.02
+        window = [(t, i) for t, i in zip(time, current) if rise <= t <= end]
         if len(window) < 3:
             raise measure.MeasureError(f"enable {index + 1} holds {len(window)} points")
-        final = measure.value_at(time, current, fall - (fall - rise) * 0.02)
+        final = measure.value_at(time, current, end)
         band = abs(final) * 0.05
         starts[index] = measure.settle_time(*zip(*window), final, band) + window[0][0] - rise
     index = measure.worst(starts)
