@@ -25,15 +25,15 @@ XM4 vss vref gate gate sg13_hv_pmos w=4u l=2u ng=1
 * output stack, two threshold steps
 * wide 2 um fingers: high threshold, zero slope near 190 mV
 XM5A vbot vbot vref vref sg13_hv_pmos w=1000u l=2u ng=100
-* 15 lsb: trim step about 40 ppm/C at code 0
-XM5B vss vss vbot vbot sg13_hv_pmos w=300u l=2u ng=30
+* 13 lsb: trim step about 40 ppm/C at code 0
+XM5B vss vss vbot vbot sg13_hv_pmos w=400u l=2u ng=40
 
-* trim units, same finger as m5b, wells on vbot
-XMT0 vss trim_n0 vbot vbot sg13_hv_pmos w=20u l=2u ng=2
-XMT1 vss trim_n1 vbot vbot sg13_hv_pmos w=40u l=2u ng=4
-XMT2 vss trim_n2 vbot vbot sg13_hv_pmos w=80u l=2u ng=8
-XMT3 vss trim_n3 vbot vbot sg13_hv_pmos w=160u l=2u ng=16
-XMT4 vss trim_n4 vbot vbot sg13_hv_pmos w=320u l=2u ng=32
+* trim units, same finger as m5b, wells on vbot; lsb of three fingers
+XMT0 vss trim_n0 vbot vbot sg13_hv_pmos w=30u l=2u ng=3
+XMT1 vss trim_n1 vbot vbot sg13_hv_pmos w=60u l=2u ng=6
+XMT2 vss trim_n2 vbot vbot sg13_hv_pmos w=120u l=2u ng=12
+XMT3 vss trim_n3 vbot vbot sg13_hv_pmos w=240u l=2u ng=24
+XMT4 vss trim_n4 vbot vbot sg13_hv_pmos w=480u l=2u ng=48
 
 * output capacitor
 * 2.4 pF: start-up against enable kick
