@@ -15,30 +15,36 @@ Renb en_b_drive en_b 1k
 Xbias vdda 0 en en_b nbias elkora_bias
 
 * buffer as the load, enabled 2 us after the bias and disabled with it
+* Its enable drops nbias by about 0.8 V, which dips the current by 12 to 14 % for about 0.6 us.
+* Its disable pulls nbias back up within the enable edge, so the pin current is disturbed before en crosses half supply.
 Venbuf en_buf_drive 0 PWL(0 0 4u 0 4.01u {vdd} 12u {vdd} 12.01u 0 24u 0 24.01u {vdd})
 Venbufb en_buf_b_drive 0 PWL(0 {vdd} 4u {vdd} 4.01u 0 12u 0 12.01u {vdd} 24u {vdd} 24.01u 0)
 Renbuf en_buf_drive en_buf 1k
 Renbufb en_buf_b_drive en_buf_b 1k
 vibias nbias_load nbias 0
+
+* core output: 2.5 pF on a gigaohm node
 Vcore core 0 0.2
 Rcore core inp 1g
 Ccore inp 0 2.5p
+
 Xbuf vdda_load 0 en_buf en_buf_b nbias_load inp vout elkora_buffer
 Cload vout 0 5p
 
 .control
 set num_threads=1
-save v(en) vibias#branch vdda#branch v(xbias.started) v(xbias.pgate) v(xbias.ngate)
+save v(en) vibias#branch vdda#branch
 tran 5n 32u
 
 set wr_vecnames
 set wr_singlescale
 wrdata bias_start.dat v(en) i(vibias)
 
-let ibias = 0
-let idd = 0
-let idd_off = 0
-let ibias_off = 0
+* start at 1 A so that a failed measure stands out
+let ibias = 1
+let idd = 1
+let idd_off = 1
+let ibias_off = 1
 meas tran ibias avg i(vibias) from=31u to=32u
 meas tran idd avg vdda#branch from=31u to=32u
 meas tran idd_off avg vdda#branch from=1.7u to=1.9u
@@ -46,10 +52,10 @@ meas tran ibias_off avg i(vibias) from=1.7u to=1.9u
 let ibias_ua = ibias * 1e6
 let idd_bias_ua = (ibias - idd) * 1e6
 let idd_off_na = (ibias_off - idd_off) * 1e9
+
 echo "ibias_ua = $&ibias_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "idd_off_na = $&idd_off_na"
-wrdata dev.dat v(xbias.started) v(xbias.pgate) v(xbias.ngate)
 .endc
 
 .end

@@ -21,9 +21,11 @@ Ccore inp 0 2.5p
 Xbuf vdda 0 en en_b nbias inp vout elkora_buffer
 Cload vout 0 {cload}
 
-* The bias start-up acts only on an enable edge, so in DC the bias also rests with no current.
-* The hint on its nMOS gate line points the operating point at the running state.
+* The bias start-up acts only on an enable edge, so in DC the bias can also rest with no current.
+* The hint on its nMOS gate line and the longer first Newton run keep the operating point on the
+* running state (cold at 1.5 V it fails without either).
 .nodeset v(xbias.ngate)=0.6
+.option itl1=1000
 
 .control
 set num_threads=1

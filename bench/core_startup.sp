@@ -44,7 +44,7 @@ foreach code 0 16 31
   op
   let final = v(vref)
   echo $&final > core_startup_final_$code
-  tran 1m 0.8 0 5m
+  tran 1m 2.5 0 5m
   wrdata core_startup_$code v(vref)
   destroy all
 end

@@ -4,7 +4,7 @@ noise: buffered output noise from 0.1 to 10 Hz, core, bias and buffer enabled
 .include ../spice/elkora_buffer.sp
 .param vdd=1.8
 
-Vsup vdda 0 {vdd}
+Vsup vdda 0 {vdd} ac 1
 Xcore vdda 0 vref tn4 tn3 tn2 tn1 tn0 elkora_core
 Xbias vdda 0 en en_b nbias elkora_bias
 Xbuf vdda 0 en en_b nbias vref vout elkora_buffer
@@ -20,6 +20,10 @@ Rt0 tn0 vdda 10k
 * enables held by the level shifter's output devices
 Ren vdda en 10k
 Renb en_b 0 10k
+
+* the bias start-up acts on an enable edge, so its zero-current state is also a dc solution
+.nodeset v(xbias.ngate)=0.6
+.option itl1=1000
 
 .control
 set num_threads=1

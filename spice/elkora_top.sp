@@ -1,4 +1,3 @@
-* elkora_top: core, bias, buffer, level shifters and the synthesised sequencer
 .include elkora_core.sp
 .include elkora_bias.sp
 .include elkora_buffer.sp
