@@ -26,7 +26,7 @@ Coutb_off out_b_off 0 20f
 
 .control
 set num_threads=1
-save v(in) v(out) v(out_off) v(out_b_off) vdda#branch
+save v(in) v(out) v(out_off) v(out_b_off) vdda#branch vramp#branch
 tran 10n $&tstop 0 1u
 
 let flip_rise = 1e6
@@ -54,8 +54,17 @@ let idd_worst = idd_worst * 1e12
 echo "idd_static_pa = $&idd_worst"
 
 let out_end = -1
+let out_b_end = -1
 meas tran out_end find v(out_off) at=$&tsettled
+meas tran out_b_end find v(out_b_off) at=$&tsettled
 echo "out_off_v = $&out_end"
+echo "out_b_off_v = $&out_b_end"
+
+* supply current of the shifter without vddd, both outputs settled
+let idd_off = 1
+meas tran idd_off find vramp#branch at=$&tsettled
+let idd_off_pa = abs(idd_off) * 1e12
+echo "idd_off_pa = $&idd_off_pa"
 .endc
 
 .end

@@ -23,14 +23,18 @@ Rw2 wc2 0 10k
 Rw1 wc1 0 10k
 Rw0 wc0 0 10k
 
-* 1 MHz clock with rising edges at 0.5 us + n us; enable 250 ns after the edge at 10.5 us
+* 1 MHz clock with rising edges at 0.5 us + n us; enable 250 ns after the edge at 3.5 us
 Vclk clk_src 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 1u 0 1.005u {vdd_logic})
 Rrst rst_src rst_n 1k
-Ven enable_src 0 pwl(0 0 10.75u 0 10.755u {vdd_logic})
+Ven enable_src 0 pwl(0 0 3.75u 0 3.755u {vdd_logic})
 Ren enable_src enable 1k
 Cready ready 0 5f
+
+* gear stalls at a sequencer clock edge with the default charge tolerance and iteration limit,
+* as in the wake bench
+.option chgtol=1e-16 itl4=100
 
 .control
 set num_threads=1
@@ -40,9 +44,9 @@ set supply_v = "$&supply"
 save i(vsup)
 
 * power-down after reset, then enabled and settled
-tran 20n 60u 0 20n
-meas tran idd_pd avg i(vsup) from=4u to=10u
-meas tran idd_active avg i(vsup) from=50u to=60u
+tran 20n 40u 0 20n
+meas tran idd_pd avg i(vsup) from=1.5u to=3.5u
+meas tran idd_active avg i(vsup) from=32u to=40u
 let idd_pd_na = -idd_pd * 1e9
 let idd_active_ua = -idd_active * 1e6
 echo "idd_pd_na = $&idd_pd_na"

@@ -23,21 +23,25 @@ Rw2 wc2 0 10k
 Rw1 wc1 0 10k
 Rw0 wc0 0 10k
 
-* 1 MHz clock with rising edges at 0.5 us + n us; enable 250 ns after the edge at 10.5 us
+* 1 MHz clock with rising edges at 0.5 us + n us; enable 250 ns after the edge at 3.5 us
 Vclk clk_src 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 1u 0 1.005u {vdd_logic})
 Rrst rst_src rst_n 1k
-Ven enable_src 0 pwl(0 0 10.75u 0 10.755u {vdd_logic})
+Ven enable_src 0 pwl(0 0 3.75u 0 3.755u {vdd_logic})
 Ren enable_src enable 1k
 Cready ready 0 5f
+
+* gear stalls at a sequencer clock edge (timestep too small) with the default charge tolerance
+* and iteration limit, so the tolerance is lowered and the limit raised
+.option chgtol=1e-16 itl4=100
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vout) v(xtop.vref) v(ready) v(enable)
-tran 20n 60u 0 20n
+tran 20n 40u 0 20n
 let vref = v(xtop.vref)
 wrdata wake.dat v(vout) vref v(ready) v(enable)
 .endc

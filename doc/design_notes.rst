@@ -60,3 +60,46 @@ The kit's n-well diode is not a known device to ``signoff``
    elkora_core has no .subckt ddnwpsub". The kit's isolation box ``isolbox`` holds the same
    n-well to substrate diode as its outer junction and is a known device. Each well diode is
    now an ``isolbox`` with isosub tied to its own n-well, which shorts the inner junction.
+
+Bias generator and buffer
+-------------------------
+
+Bias generator does not start on a fast supply ramp with enable high
+   With enable held high while vdda ramps in 1 us, at ss and 0 C, the generator stays at
+   zero current (hand run of the bias bench with a 1 us vdda ramp). The cause is not yet
+   separated. With enable raised after vdda is up, as the sequencer does, it starts on
+   every enable (bias_start, 2.78 us at slow). The datasheet asks for enable after vdda is
+   up, and the case is listed as open.
+
+Phase margin without a feedback pin
+   The buffer's feedback wire is inside the block, so buffer_pm cannot break the loop at a
+   pin. It takes the closed-loop response H of the follower and forms the loop gain as
+   T = H / (1 - H). On a private copy of the buffer with the feedback brought out to a pin,
+   this agreed with Tian's method within 0.01 degree (hand run, tt).
+
+Slewing after enable
+   In power-down both plates of the Miller capacitor sit at vss. After enable the output
+   rises with the second stage off, and the capacitor drags the first-stage output up with
+   it, so the output overshoots to about 0.46 V before the capacitor has charged to its
+   working voltage (wake, tt). The output is within 1 mV 7.2 us after enable, well inside
+   the 20 us limit, so the power-down levels were kept.
+
+Top level
+---------
+
+Sequencer ports in the wrong order
+   The top level first listed the sequencer's supplies ahead of its signals. The netlist that
+   Yosys writes puts vddd and vss last, and the instance now follows it.
+
+Level shifter draws 50 uA with vddd absent
+   The first shifter only held its x node. With vddd at 0 both input pull-downs are off, and
+   y floated to 1.8 V at vdda 3.3 V, so the out_b inverter conducted (supply, tt, 3.3 V:
+   idd_no_vddd_na of 50390). An nMOS of 0.3 um by 1 um, gated by x, now holds y low once x
+   is high. The same run gives 1.45 nA.
+
+Timestep too small at a clock edge
+   The wake and supply transients stopped at a sequencer clock edge ("timestep too small",
+   tt at 15.5 us and slow at 22.5 us). Lowering the charge tolerance to 1e-16 and raising
+   the transient iteration limit to 100 let them through at tt, slow and fast. A charge
+   tolerance of 1e-18 also worked but took 9 minutes for a 60 us record at tt. The record was
+   cut to 40 us, with enable at 3.75 us, and the wake bench now takes about 3 minutes.

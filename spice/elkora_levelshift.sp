@@ -15,6 +15,9 @@ XMN2 y inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMP1 x y vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1
 * longer than mp1: latch powers up with x high
 XMP2 y x vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1
+* holds y low once x is high: without vddd both input pull-downs are off and y would float
+* to mid-rail, where the out_b inverter draws tens of microamperes
+XMN3 y x vss vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * output inverters on vdda
 * drives about 20 ff

@@ -9,8 +9,9 @@
 
 Xcore vdda vss vref trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 elkora_core
 
-Xseq vddd vss clk rst_n enable wake_cycles0 wake_cycles1 wake_cycles2 wake_cycles3 wake_cycles4 wake_cycles5
-+ en_bias_d en_buf_d ready elkora_seq
+* port order of the netlist that make writes: signals, then vddd and vss
+Xseq clk rst_n enable wake_cycles0 wake_cycles1 wake_cycles2 wake_cycles3 wake_cycles4 wake_cycles5
++ en_bias_d en_buf_d ready vddd vss elkora_seq
 
 Xshift_bias vddd vdda vss en_bias_d en_bias en_bias_b elkora_levelshift
 Xshift_buf vddd vdda vss en_buf_d en_buf en_buf_b elkora_levelshift
