@@ -32,9 +32,10 @@ Ven enable_src 0 pwl(0 0 3.75u 0 3.755u {vdd_logic})
 Ren enable_src enable 1k
 Cready ready 0 5f
 
-* gear stalls at a sequencer clock edge (timestep too small) with the default charge tolerance
-* and iteration limit, so the tolerance is lowered and the limit raised
-.option chgtol=1e-16 itl4=100
+* the default charge tolerance (10 fC) is larger than the whole charge of a standard-cell node,
+* and the runs stalled at clock edges (timestep too small) until it was lowered to 0.01 fC
+* with a higher iteration limit
+.option chgtol=1e-17 itl4=100
 
 .control
 set num_threads=1

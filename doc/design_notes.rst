@@ -98,8 +98,11 @@ Level shifter draws 50 uA with vddd absent
    is high. The same run gives 1.45 nA.
 
 Timestep too small at a clock edge
-   The wake and supply transients stopped at a sequencer clock edge ("timestep too small",
-   tt at 15.5 us and slow at 22.5 us). Lowering the charge tolerance to 1e-16 and raising
-   the transient iteration limit to 100 let them through at tt, slow and fast. A charge
-   tolerance of 1e-18 also worked but took 9 minutes for a 60 us record at tt. The record was
-   cut to 40 us, with enable at 3.75 us, and the wake bench now takes about 3 minutes.
+   The wake and supply transients stopped at sequencer clock edges ("timestep too small",
+   tt at 15.5 us, slow at 22.5 us). The default charge tolerance of ngspice (10 fC) is
+   larger than the whole charge of a standard-cell node, so the step control can pass
+   over the cells' edges. A tolerance of 0.1 fC with a transient iteration limit of 100
+   passed at tt and fast and failed at slow once the level shifter had its extra nMOS.
+   0.01 fC with the same limit passes at tt, slow and fast (hand runs of the decks that
+   ``signoff sim`` wrote). The record was cut to 40 us, with enable at 3.75 us, and the wake
+   bench takes about 4 minutes a corner.
