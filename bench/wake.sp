@@ -32,6 +32,17 @@ Ven enable_src 0 pwl(0 0 3.75u 0 3.755u {vdd_logic})
 Ren enable_src enable 1k
 Cready ready 0 5f
 
+* wire and driver capacitance of the logic inputs
+Cw5 wc5 0 50f
+Cw4 wc4 0 50f
+Cw3 wc3 0 50f
+Cw2 wc2 0 50f
+Cw1 wc1 0 50f
+Cw0 wc0 0 50f
+Cclk clk 0 20f
+Crst rst_n 0 20f
+Cen enable 0 20f
+
 * the default charge tolerance (10 fC) is larger than the whole charge of a standard-cell node,
 * and the runs stalled at clock edges (timestep too small) until it was lowered to 0.01 fC
 * with a higher iteration limit

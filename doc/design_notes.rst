@@ -103,6 +103,10 @@ Timestep too small at a clock edge
    larger than the whole charge of a standard-cell node, so the step control can pass
    over the cells' edges. A tolerance of 0.1 fC with a transient iteration limit of 100
    passed at tt and fast and failed at slow once the level shifter had its extra nMOS.
-   0.01 fC with the same limit passes at tt, slow and fast (hand runs of the decks that
-   ``signoff sim`` wrote). The record was cut to 40 us, with enable at 3.75 us, and the wake
-   bench takes about 4 minutes a corner.
+   0.01 fC with the same limit passed at tt and fast, but the first whole sign-off run
+   still stopped at slow, at 24 us. The logic inputs had been driven through 1 kOhm and
+   10 kOhm onto bare gates, time constants of a few picoseconds. With the wire and driver
+   capacitance of those inputs added to the benches (50 fF on the static straps, 20 fF on
+   clk, rst_n and enable), wake and supply pass at tt, slow and fast (``signoff sim``). The
+   record was cut to 40 us, with enable at 3.75 us, and the wake bench takes about
+   4 minutes a corner.
