@@ -54,8 +54,10 @@ Findings of the architecture review
      - A level shifter sized on the locked corners may not flip at ss, 0 C, vdda 3.3 V and
        vddd 1.08 V.
      - Long cross-coupled pMOS, narrow pull-downs.
-     - levelshift run at slow with vdda 3.3 V: it flips in 4.0 ns. The wake bench at that
-       crossing and the sf corner are not run (listed as crossing_runs).
+     - levelshift_flip row (levelshift at 1.5 V and 3.3 V at every corner): at slow, 0 C,
+       vdda 3.3 V and vddd 1.08 V it flips in 4.0 ns, and the worst is 8.98 ns at slow and
+       1.5 V. The wake bench at that crossing and the sf corner are not run (listed as
+       crossing_runs).
    * - 6
      - serious
      - A PTAT pre-regulator output is highest when hot and can leave M3 without headroom at

@@ -53,13 +53,12 @@ Open rows are listed with their reasons in `signoff/pending`.
 | sequencer_hold_slack | seq_flow | at least 0 ns | | | | not built |
 | idd_power_down_hot (stretch) | supply | at most 20 nA | | | 19.96 | met |
 | noise (stretch) | noise | at most 60 uV | 61.8 | 60.1 | 61.5 | missed |
+| levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
 | idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | at most 2 nA | 1.45 | | | met |
 | solver_options (own) | core_tc | at most 0.1 mV | 0.009 | 0.74 | 0.0001 | open at slow |
 | well_leakage (own) | core_tc | at most 0.5 mV | 0.75 | 5.7 | 0.09 | open at tt and slow |
 
-The wake figures at slow come from the wake deck as `signoff sim` wrote it, run by hand with
-the deck's present solver options. A blank cell is a corner at which the row is not judged.
-Other figures the benches print:
+A blank cell is a corner at which the row is not judged. Other figures the benches print:
 
 | figure | bench | tt | slow | fast |
 |---|---|---|---|---|
@@ -68,7 +67,6 @@ Other figures the benches print:
 | enable kick on VREF (mV) | wake | 0.119 | 0.100 | 0.100 |
 | output settled after enable (us) | wake | 7.2 | 11.8 | 6.4 |
 | bias current (uA) | bias_start | 0.202 | 0.163 | 0.276 |
-| level-shifter flip (ns) | levelshift | 5.6 | 9.0 | 2.8 |
 
 ## Use
 
@@ -103,6 +101,9 @@ transistors:
 The tests, the unit tests of the measurements followed by the whole sign-off, as CI runs them:
 
     make test
+
+A whole run of `.ci/run` from a clean clone took about 5 minutes on 8 cores (279 s, of which
+the sign-off took 270 s).
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
 to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
