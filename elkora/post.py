@@ -108,11 +108,11 @@ def wake(folder):
     enable = measure.first_crossing(time, columns["v(enable)"], logic / 2, rising=True)
     ready = measure.first_crossing(time, columns["v(ready)"], logic / 2, rising=True, start=enable)
     before = measure.value_at(time, vref, enable - 0.1e-6)
-    late = time[-1]
-    final = measure.value_at(time, vout, late) - measure.value_at(time, vref, late) + before
+    # the reference's shift from its value before enable, taken out of the buffer's final value
+    kick = vref[-1] - before
+    final = vout[-1] - kick
     error = measure.value_at(time, vout, enable + 20e-6) - final
     settled = enable + measure.settle_time(time, vout, final, 1e-3, start=enable)
-    kick = measure.value_at(time, vref, late) - before
     return {
         "settle_error_mv": abs(error) * 1e3,
         "ready_margin_us": (ready - settled) * 1e6,
