@@ -28,7 +28,8 @@ XM5A vbot vbot vref vref sg13_hv_pmos w=1000u l=2u ng=100
 * 13 lsb: trim step about 40 ppm/C at code 0
 XM5B vss vss vbot vbot sg13_hv_pmos w=400u l=2u ng=40
 
-* trim units, same finger as m5b, wells on vbot; lsb of three fingers
+* trim units, same finger as m5b, wells on vbot; lsb of three fingers, each next unit twice the
+* one before: binary weights, 93 fingers in all
 XMT0 vss trim_n0 vbot vbot sg13_hv_pmos w=30u l=2u ng=3
 XMT1 vss trim_n1 vbot vbot sg13_hv_pmos w=60u l=2u ng=6
 XMT2 vss trim_n2 vbot vbot sg13_hv_pmos w=120u l=2u ng=12
@@ -39,7 +40,7 @@ XMT4 vss trim_n4 vbot vbot sg13_hv_pmos w=480u l=2u ng=48
 * 2.4 pF: start-up against enable kick
 XCREF vref vss cap_cmim w=40u l=40u
 
-* n-well to substrate diodes
+* n-well to substrate diodes, each w x l the estimated outline of its well
 * the kit models this junction only as the outer diode of its isolation box; isosub on the
 * well shorts the inner one
 XDW3 vdda vdda vss isolbox w=40u l=20u mf={wells}
