@@ -102,9 +102,10 @@ The tests, the unit tests of the measurements followed by the whole sign-off, as
 
     make test
 
-A whole run of `.ci/run` from a clean clone took about 6 minutes on 8 cores (349 s, of which
-`make test` took 340 s and the sign-off's spec check 336 s); it ended SIGNOFF OPEN, with 10 of
-the 20 spec items passed, the planted fault caught, and the rest listed in `signoff/pending`.
+The last whole run of `.ci/run` from a clean clone took about 8 minutes on 8 cores (494 s, of
+which `make test` took 482 s and the sign-off's spec check 478 s; an earlier run of the same
+benches on the same machine took 349 s); it ended SIGNOFF OPEN, with 10 of the 20 spec items
+passed, the planted fault caught, and the rest listed in `signoff/pending`.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
 to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
