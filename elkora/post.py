@@ -56,11 +56,12 @@ STARTUP_CODES = (0, 16, 31)
 
 
 def core_startup(folder):
+    curves = _curves(folder, "core_startup", STARTUP_CODES)
     times = {}
-    for code in STARTUP_CODES:
-        columns = measure.read_columns(os.path.join(folder, f"core_startup_{code}"), ["v(vref)"])
-        final = float(open(os.path.join(folder, f"core_startup_final_{code}")).read())
-        times[code] = measure.settle_time(columns["time"], columns["v(vref)"], final, 1e-3, start=0.0)
+    for code, (time, volts) in curves.items():
+        with open(os.path.join(folder, f"core_startup_final_{code}")) as handle:
+            final = float(handle.read())
+        times[code] = measure.settle_time(time, volts, final, 1e-3, start=0.0)
     code = measure.worst(times)
     return {"settle_s": times[code], "settle_slowest_code": code}
 

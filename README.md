@@ -114,7 +114,7 @@ to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and the drive that several share |
 | elkora/ | measurements read from bench records |
 | signoff/ | locked limits, configuration, open items |
 | tests/ | unit tests, their cases, planted faults |
