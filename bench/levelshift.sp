@@ -1,8 +1,6 @@
 elkora level shifter: delay, power-up state without vddd, static current
 
 .param vdd=1.8 vdd_logic=1.2 ramp=1m
-.csparam vdd_a={vdd}
-.csparam vdd_l={vdd_logic}
 .csparam tstop={ramp + 100u}
 .csparam tsettled={ramp + 90u}
 
@@ -26,32 +24,13 @@ Coutb_off out_b_off 0 20f
 
 .control
 set num_threads=1
-save v(in) v(out) v(out_off) v(out_b_off) vdda#branch vramp#branch
+save v(in) v(out) v(vddd) v(vdda) v(out_off) v(out_b_off) vdda#branch vramp#branch
 tran 10n $&tstop 0 1u
 
-let flip_rise = 1e6
-let flip_fall = 1e6
-let half_l = vdd_l / 2
-let half_a = vdd_a / 2
-meas tran flip_rise trig v(in) val=$&half_l rise=1 targ v(out) val=$&half_a rise=1
-meas tran flip_fall trig v(in) val=$&half_l fall=1 targ v(out) val=$&half_a fall=1
-let flip_worst = flip_rise
-if flip_fall > flip_rise
-  let flip_worst = flip_fall
-end
-let flip_worst = flip_worst * 1e9
-echo "flip_ns = $&flip_worst"
-
-let idd_high = 1
-let idd_low = 1
-meas tran idd_high find vdda#branch at=2.9u
-meas tran idd_low find vdda#branch at=4.9u
-let idd_worst = abs(idd_high)
-if abs(idd_low) > idd_worst
-  let idd_worst = abs(idd_low)
-end
-let idd_worst = idd_worst * 1e12
-echo "idd_static_pa = $&idd_worst"
+* the flip time and the static current, each the worse of two, are taken from this record
+set wr_vecnames
+set wr_singlescale
+wrdata levelshift.dat v(in) v(out) v(vddd) v(vdda) i(vdda)
 
 let out_end = -1
 let out_b_end = -1

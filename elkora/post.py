@@ -101,6 +101,27 @@ def bias_start(folder):
     return {"start_us": starts[index] * 1e6, "start_worst_enable": index + 1}
 
 
+# the input is high from 1 us to 3 us: the static current is read near the end of each level
+STATIC_TIMES = {"input high": 2.9e-6, "input low": 4.9e-6}
+
+
+def levelshift(folder):
+    columns = measure.read_columns(
+        os.path.join(folder, "levelshift.dat"), ["v(in)", "v(out)", "v(vddd)", "v(vdda)", "i(vdda)"]
+    )
+    time = columns["time"]
+    half_logic, half_analog = columns["v(vddd)"][-1] / 2, columns["v(vdda)"][-1] / 2
+    flips = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        start = measure.first_crossing(time, columns["v(in)"], half_logic, rising=rising)
+        flips[edge] = measure.first_crossing(time, columns["v(out)"], half_analog, rising=rising, start=start) - start
+    static = {level: abs(measure.value_at(time, columns["i(vdda)"], when)) for level, when in STATIC_TIMES.items()}
+    return {
+        "flip_ns": flips[measure.worst(flips)] * 1e9,
+        "idd_static_pa": static[measure.worst(static)] * 1e12,
+    }
+
+
 def wake(folder):
     columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "vref", "v(ready)", "v(enable)"])
     time = columns["time"]
@@ -130,6 +151,7 @@ BENCHES = {
     "core_ls": core_ls,
     "core_startup": core_startup,
     "bias_start": bias_start,
+    "levelshift": levelshift,
     "wake": wake,
 }
 

@@ -142,3 +142,38 @@ def test_wake_ready_before_settling_is_negative(tmp_path):
 def test_main_fails_on_a_missing_record(tmp_path, capsys):
     assert post.main(["post", "wake", str(tmp_path)]) == 1
     assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2
+
+
+def levelshift_record(path, rise_ns, fall_ns, idd_high, idd_low, names=("v(in)", "v(out)", "v(vddd)", "v(vdda)", "i(vdda)")):
+    # 1 ns steps: each edge is a step, so input and output cross half supply at the same point of a step
+    rows = []
+    for index in range(6001):
+        t = index * 1e-9
+        high = 1000 <= index < 3000
+        out_high = 1000 + rise_ns <= index < 3000 + fall_ns
+        rows.append((t, 1.2 if high else 0.0, 3.3 if out_high else 0.0, 1.2, 3.3, -(idd_high if high else idd_low)))
+    write(path, ["time", *names], rows)
+
+
+@pytest.mark.parametrize("rise_ns,fall_ns", [(5, 9), (9, 5)])
+def test_levelshift_takes_the_slower_edge(tmp_path, rise_ns, fall_ns):
+    levelshift_record(tmp_path / "levelshift.dat", rise_ns, fall_ns, 16e-12, 37e-12)
+    assert post.levelshift(str(tmp_path))["flip_ns"] == pytest.approx(9.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("idd_high,idd_low", [(16e-12, 37e-12), (37e-12, 16e-12)])
+def test_levelshift_takes_the_larger_static_current(tmp_path, idd_high, idd_low):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, idd_high, idd_low)
+    assert post.levelshift(str(tmp_path))["idd_static_pa"] == pytest.approx(37.0, rel=1e-6)
+
+
+def test_levelshift_fails_without_the_supply_columns(tmp_path):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12, names=("v(in)", "v(out)", "v(a)", "v(b)", "i(vdda)"))
+    with pytest.raises(measure.MeasureError):
+        post.levelshift(str(tmp_path))
+
+
+def test_levelshift_fails_when_the_output_never_falls(tmp_path):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 4000, 16e-12, 37e-12)
+    with pytest.raises(measure.MeasureError):
+        post.levelshift(str(tmp_path))
