@@ -102,10 +102,10 @@ The tests, the unit tests of the measurements followed by the whole sign-off, as
 
     make test
 
-The last whole run of `.ci/run` from a clean clone took about 8 minutes on 8 cores (494 s, of
-which `make test` took 482 s and the sign-off's spec check 478 s; an earlier run of the same
-benches on the same machine took 349 s); it ended SIGNOFF OPEN, with 10 of the 20 spec items
-passed, the planted fault caught, and the rest listed in `signoff/pending`.
+The last whole run of `.ci/run` from a clean clone took about 10 minutes on 8 cores (570 s, of
+which `make test` took 559 s and the sign-off's spec check 554 s; earlier runs of the same
+benches on the same machine took 349 s and 494 s); it ended SIGNOFF OPEN, with 10 of the 20
+spec items passed, the planted fault caught, and the rest listed in `signoff/pending`.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
 to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
