@@ -30,7 +30,7 @@ SYNTH := read_slang rtl/elkora_seq.sv; \
 	check -assert; \
 	write_spice build/elkora_seq.sp
 
-.PHONY: all test wake clean
+.PHONY: all test wake crossings clean
 
 all: build/elkora_seq.sp
 
@@ -49,14 +49,60 @@ build/sg13g2_stubs.v: $(CELL_SPICE) | build
 build/elkora_seq.sp: rtl/elkora_seq.sv build/sg13g2_stubs.v
 	$(YOSYS) -q -l build/elkora_seq.log -p '$(SYNTH)'
 
-# unit tests, then the whole sign-off
-test: build/elkora_seq.sp
+# unit tests, then the whole sign-off of every configuration; all of them run before the
+# result is taken, so one failure does not hide another
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: build/elkora_seq.sp layout
 	python3 -m pytest -q tests
-	signoff run signoff/elkora.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the whole circuit waking at the typical corner
 wake: build/elkora_seq.sp
 	signoff sim signoff/elkora.toml wake --corner tt
+
+# every block's benches at the crossing corners, outside CI, two runs at a time
+crossings: build/elkora_seq.sp
+	python3 -m elkora.crossings --out build/crossings --doc doc/crossings.rst --jobs 2
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot layout-fingers layout-rules
+
+# the core drawn from the kit's generators, and its own extracted netlist;
+# Magic reports a Tcl error in its log and still exits 0
+layout: build/layout/elkora_core.gds build/layout/elkora_core.spice
+
+build/layout/elkora_core.gds: layout/elkora_core.tcl layout/strips.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/elkora_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -n -A3 '^Error' build/layout/magic.log
+	test -s $@
+
+# flat extraction with merged fingers, ports and well diodes as in the schematic
+build/layout/elkora_core.spice: build/layout/elkora_core.gds layout/extract.tcl layout/netlist.py spice/elkora_core.sp
+	rm -rf $@ build/layout/extract
+	mkdir -p build/layout/extract
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract/magic.log 2>&1
+	@! grep -n -A3 '^Error' build/layout/extract/magic.log
+	$(PYTHON_EXE) layout/netlist.py --cell elkora_core --magic build/layout/extract/elkora_core_flat.spice \
+		--gds $< --schematic spice/elkora_core.sp --command "make layout" --out $@
+
+layout-plot: build/layout/elkora_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/elkora_core.gds doc/layout.png
+
+# latch-up tie distance and wide-line spaces; the core draws no TopMetal2
+layout-rules: build/layout/elkora_core.gds
+	$(PYTHON_EXE) layout/rules.py $< --metals Metal1 Metal2 Metal3 Metal4 Metal5
+
+# single fingers and short strips of the narrow devices
+layout-fingers:
+	mkdir -p build/layout/finger
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/finger_check.tcl < /dev/null > build/layout/finger/magic.log 2>&1
+	@! grep -n -A3 '^Error' build/layout/finger/magic.log
 
 clean:
 	rm -rf build

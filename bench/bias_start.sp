@@ -1,10 +1,10 @@
-elkora bias: start-up current on two enables
+elkora bias: start-up current on two enables and on supply ramps with enable held high
 
 .param vdd=1.8
 
 * supplies: the load has its own so that vdda carries the bias alone
-Vdda vdda 0 {vdd}
-Vload vdda_load 0 {vdd}
+Vdda vdda 0 PWL(0 {vdd} 1 {vdd})
+Vload vdda_load 0 PWL(0 {vdd} 1 {vdd})
 
 * two enables, 10 ns edges through the level shifter's output impedance
 Ven en_drive 0 PWL(0 0 2u 0 2.01u {vdd} 12u {vdd} 12.01u 0 22u 0 22.01u {vdd})
@@ -33,7 +33,7 @@ Cload vout 0 5p
 
 .control
 set num_threads=1
-save v(en) vibias#branch vdda#branch
+save v(en) v(vdda) vibias#branch vdda#branch
 tran 5n 32u
 
 set wr_vecnames
@@ -56,6 +56,22 @@ let idd_off_na = (ibias_off - idd_off) * 1e9
 echo "ibias_ua = $&ibias_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "idd_off_na = $&idd_off_na"
+
+* enable and the buffer's enable held high while both supplies ramp from 0
+let supply = v(vdda)[0]
+set supply_v = "$&supply"
+alter @venb[pwl] = [ 0 0 1 0 ]
+alter @venbufb[pwl] = [ 0 0 1 0 ]
+foreach ramp 1u 1m
+  alter @vdda[pwl] = [ 0 0 $ramp $supply_v ]
+  alter @vload[pwl] = [ 0 0 $ramp $supply_v ]
+  alter @ven[pwl] = [ 0 0 $ramp $supply_v ]
+  alter @venbuf[pwl] = [ 0 0 $ramp $supply_v ]
+  let step = 5n + $ramp / 1e4
+  let stop = $ramp + 20u
+  tran $&step $&stop
+  wrdata bias_start_ramp_$ramp v(vdda) i(vibias)
+end
 .endc
 
 .end

@@ -21,9 +21,8 @@ Ccore inp 0 2.5p
 Xbuf vdda 0 en en_b nbias inp vout elkora_buffer
 Cload vout 0 {cload}
 
-* The bias start-up acts only on an enable edge, so in DC the bias can also rest with no current.
-* The hint on its nMOS gate line and the longer first Newton run keep the operating point on the
-* running state (cold at 1.5 V it fails without either).
+* The bias loop also has a zero-current state in DC. The hint on its nMOS gate line keeps the
+* operating point on the running state, and cold at 1.5 V the first Newton run needs the longer limit.
 .nodeset v(xbias.ngate)=0.6
 .option itl1=1000
 

@@ -1,9 +1,9 @@
 core_startup: output after a 1 ms supply ramp at codes 0, 16 and 31
 .include ../spice/elkora_core.sp
 .include ../spice/elkora_buffer.sp
-.param vdd=1.8
+.param vdd=1.8 ramp=1m
 
-Vsup vdda 0 dc {vdd} pwl(0 0 1m {vdd})
+Vsup vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .include core_drive.inc
 
 .control

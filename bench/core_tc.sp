@@ -42,14 +42,14 @@ alter rh0 = 10e3
 alter rl0 = 1e15
 op
 let coarse = v(vref)
-option abstol=1e-16 gmin=1e-16
+option abstol=1e-16 gmin=1e-17
 op
 let fine = v(vref)
 let shift = abs(op3.fine - op2.coarse) * 1e3
 echo "solver_shift_mv = $&shift"
 
 * code 16 at 70 C with and without the n-well to substrate diodes
-option abstol=1e-15 gmin=1e-15 temp=70
+option abstol=1e-15 gmin=1e-16 temp=70
 op
 let hot = v(vref)
 alterparam elkora_core wells=1e-6

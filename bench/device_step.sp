@@ -1,25 +1,24 @@
-device_step: threshold pairs at vsg = 0 over temperature
+device_step: threshold step of the core's pair and of its output stack at vsg8 = 0 over temperature
 .param vdd=1.8
 
-Vsup vdda 0 {vdd}
+* m8 sits about 0.45 V below its source in the core, so each source is a fixed 0.45 V above its load
+Vpair spair 0 0.55
+Vstack sstack 0 0.65
 
-* chosen pair: narrow short m8 finger against wide 2 um m5 finger
-XM8W vw vdda vdda vdda sg13_hv_pmos w=180u l=0.45u ng=1200
-XM5W 0 0 vw vw sg13_hv_pmos w=1000u l=2u ng=100
+* chosen pair at the core's density: m8 against m5a, as in the core
+XM8P vpair spair spair spair sg13_hv_pmos w=1400u l=1u ng=8000
+XM5P 0 0 vpair vpair sg13_hv_pmos w=840u l=1u ng=84
 
-* channel length alone
-XM8L vl vdda vdda vdda sg13_hv_pmos w=5u l=0.45u ng=5
-XM5L 0 0 vl vl sg13_hv_pmos w=100u l=10u ng=100
-
-* width alone
-XM8N vn vdda vdda vdda sg13_hv_pmos w=150u l=2u ng=1000
-XM5N 0 0 vn vn sg13_hv_pmos w=100u l=2u ng=10
+* stacked pair: m5a over m5b with the trim at code 16
+XM8S vstack sstack sstack sstack sg13_hv_pmos w=1400u l=1u ng=8000
+XM5AS vlow vlow vstack vstack sg13_hv_pmos w=840u l=1u ng=84
+XM5BS 0 0 vlow vlow sg13_hv_pmos w=1120u l=1u ng=112
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 dc temp 0 70 5
-wrdata device_step v(vw) v(vl) v(vn)
+wrdata device_step v(vpair) v(vstack) v(vlow)
 .endc
 .end

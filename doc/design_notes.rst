@@ -40,15 +40,114 @@ Trim range missed the fast corner
    core_tc, fast). A three-finger lsb and a 40-finger M5B moved the fast corner's best code to
    31 at 65 ppm/C and left the typical corner at code 11 with 47 ppm/C.
 
-Still open
-   The slow corner is starved. At ss and 0 C the core draws about 0.6 pA, and the n-well to
-   substrate diodes of the 10 um by 2 um M5 fingers take a large share of it at 70 C
-   (well_shift_mv of 5.7 at slow, 0.77 at tt and 0.09 at fast). The leakage follows the
-   M5 area, and the M5 area follows the core current through the zero-slope ratio. Raising
-   the current therefore does not change the ratio. The same holds for the GIDL of the off
-   trim units, which sets the line sensitivity at code 0 (5.5 mV drop from 2.4 to 3.3 V at
-   tt). Shorter M5B and trim fingers would cut both, at the cost of the threshold step.
-   These rows are in the pending list with their figures.
+Threshold step from a short finger follows the corners
+   The first circuit's M8 of 0.15 um by 0.45 um fingers gave a best-code output of 73.5,
+   194.3 and 281 mV at slow, tt and fast (``signoff sim`` core_tc). The kit's corners scale
+   the threshold's 1/(L W) term with opposite signs at ss and ff, so a short narrow finger
+   moves with the corner much more than a long one. Hand look-ups with the deck of
+   ``bench/device_step.sp`` and other fingers (M8 of 8000 fingers at vsg = 0 into an M5 of
+   84 fingers, and the stack of 84 over 112 fingers, one instance each, 0 to 70 C,
+   extrapolated to 0 K) gave:
+
+   ========================  ======================  ======================  ======================
+   M8 finger, M5 finger      pair step, mV           pair slope, uV/K        stack step, mV
+                             ss / tt / ff            ss / tt / ff            ss / tt / ff
+   ========================  ======================  ======================  ======================
+   0.15 x 0.45, 10 x 2 um    46.6 / 100.6 / 153.9    +356 / +358 / +362      96.5 / 203.4 / 316.1
+   0.15 x 1, 10 x 1 um       108.0 / 123.6 / 136.5   -11 / -20 / -23         215.4 / 247.1 / 273.2
+   0.175 x 1, 10 x 1 um      87.5 / 102.0 / 113.5    +33 / +21 / +17         174.2 / 203.6 / 227.0
+   0.2 x 1, 10 x 1 um        72.3 / 85.8 / 96.3      +69 / +55 / +49         143.6 / 171.1 / 192.6
+   0.2 x 2, 10 x 2 um        97.3 / 106.6 / 111.1    +9 / -16 / -29          193.2 / 211.9 / 221.0
+   0.2 x 2, 10 x 4 um        108.0 / 117.0 / 121.8   +87 / +63 / +50         218.2 / 235.4 / 244.5
+   ========================  ======================  ======================  ======================
+
+   The 1 um and 2 um channels cut the corner spread of the step by four to eight times. The
+   2 um pair spreads least, but it doubles the gate capacitance on vbot for the same
+   current, and the slow corner's start-up (below) cannot take that. The 0.175 um by 1 um
+   finger puts the stack at 204 mV at tt, so M8 is 8000 such fingers in one instance, and
+   M5A, M5B and the trim units use 10 um by 1 um fingers. ``bench/device_step.sp`` now
+   holds the chosen pair and the stacked pair at the core's own sizes, and prints the
+   0.175 um row above at slow, tt and fast (``signoff sim`` device_step). The lower device
+   of the stack keeps 85.6 mV at slow, just under the 3 VT at 70 C that the plan asks for.
+
+Solver options moved the output at the slow corner
+   With abstol and gmin at 1e-15, lowering both ten times moved VREF by 0.123 mV at slow
+   (``signoff sim`` core_tc). Lowering abstol alone moved nothing. Each n-well diode of the
+   kit is four junction diodes, and ngspice shunts each of them with gmin, so at 0 C the
+   nine well diodes carry several femtoamperes of pure shunt current, more than their
+   junctions leak. gmin in the ``[spice]`` options is now 1e-16, and the same check moves
+   VREF by 0.016 mV at slow (``signoff sim`` core_tc, schematic).
+
+n-well leakage at 70 C at the slow corner
+   With the core rebuilt, the output at 70 C moved 1.34 mV with against without the n-well
+   diodes at slow (``signoff sim`` core_tc, well_shift_mv). The M5 and trim wells leak about
+   14 pA at 70 C against an I7 of about 640 pA at ss and 70 C. A p+ junction in a higher
+   well, as the plan proposed, cannot balance it, because the kit's p+ to n-well junction
+   leaks about a hundredth of the n-well to substrate junction per area (hand run of
+   dpantenna against isolbox, 70 C). The fix is a replica. A dummy well of 52 um by 40 um is
+   held below VREG by a diode-connected long pMOS (MLD), and two mirrors of it (MLB, MLR)
+   feed its current into vbot and VREF. Once the wells took their drawn sizes, node A's well
+   (2035 um2 against the 144 um2 first assumed) and the larger M5A well left 1.16 mV at slow
+   with the first ratios, and MLR went from once to 2.5 times MLD. well_shift_mv is now
+   0.061, 0.068 and 0.018 mV at slow, tt and fast (``signoff sim`` core_tc, schematic).
+
+Off trim units and their companions against the supply
+   The off units' gates sit at vdda, and their gate-induced drain leakage pulls vbot down
+   steeply above 2.4 V. Companions with their gate on the unit's pin, drain and source on
+   vbot and well on VREG push the same kind of current back into vbot. At a tenth of the
+   unit's width they overcompensated, so line_sensitivity was 0.673 %/V at fast, code 9
+   (``signoff sim`` core_ls). A hand sweep of the companion width at fast, 27 C, gave a
+   worst code of 0.56 %/V at half the first width and 0.32 %/V at 0.6 of it, with codes 0
+   and 16 pulling in opposite directions because the unit's leakage follows vbot and the
+   companion's follows VREG - vbot. At 6.5 % of the unit's width the worst code gives 0.141,
+   0.049 and 0.042 %/V at fast, tt and slow (``signoff sim`` core_ls).
+
+Start-up at the slow corner
+   The core must come within 1 mV of its final value 0.5 s after a 1 ms supply ramp at
+   ss, 0 C and 1.5 V.
+
+   #. With the leakage replica in place, core_startup gave 0.567 s at slow, code 0
+      (``signoff sim``). The replica's node started at 0 V and charged through MLD with a
+      current that falls as 1/t, and its mirrors fed that tail into VREF for seconds.
+   #. A 1.3 pF cmim from vdda onto the replica node lifts it above VREG on the ramp, so the
+      mirrors start off. That gave 0.555 s at code 31 (``signoff sim``). The replica node
+      also pulled VREG up through MLD's drain junction, and VREG overshot to 1.23 V.
+   #. Hand runs of the transient with the replica cmim at 0.6 pF showed the real limit.
+      VREF and vbot settle as one pole, with a time constant of about
+      (2 C_VREF + C_vbot) n VT / I7, 0.14 s. The off trim units' gate oxide dominates C_vbot
+      (6 pF at code 0). The trim span went from 68 to 161 fingers down to 80 to 142, which
+      still holds every corner's best code, and C_VREF came out, because the devices on VREF
+      already give 1.4 pF. core_startup was then 0.295 s at slow (``signoff sim``).
+   #. The drawn wells are much larger than the first estimates, and with their diodes in
+      the schematic core_startup rose to 1.06 s at slow, code 31 (``signoff sim``). The M8
+      well holds VREG down on the ramp, so VREG charged from I3 - I8 alone. A 1.35 pF cmim
+      from vdda onto VREG now lifts it to its final value on the ramp. At code 31 no off
+      unit's gate lifts vbot, and a 0.12 pF cmim from vdda onto VREF does it instead.
+      core_startup is 0.387 s at slow (code 0), 0.0126 s at tt and 0.0013 s at fast
+      (``signoff sim``, schematic).
+
+   The VREF cmim couples a fast supply step onto VREF by about 8 % of the step, and the
+   core removes it with its own time constant (about 0.1 s at slow). The plan's floors of
+   4.5 pA for I7 and 3 pA for I3 - I8 at ss, 0 C and 1.5 V are not met: the core runs on
+   2.19 pA and 1.27 pA there (hand operating point). Raising the current alone does not
+   shorten the start-up at a fixed output, because the output fixes the current density in
+   M5 and so the ratio of its capacitance to its current. A variant with 0.2 um M8 fingers
+   and 1.4 times the current raised the output by 50 mV at slow without a faster start-up
+   (hand runs), and was dropped.
+
+Steps in the output against temperature at the slow corner
+   The output at slow steps by 0.3 to 0.5 mV at one temperature between 10 and 40 C, a
+   different one for each code (``signoff sim`` core_tc, and hand sweeps with 0.5 C steps).
+   The step comes from the n-well diode on vbot. The kit's diode models are ngspice level 1
+   with a recombination current (isr), and ngspice drops that term once the reverse bias
+   passes 3 n VT. Below that bias the well leaks about 40 times more (67 fA against 1.7 fA
+   for the vbot well at 12.5 C, hand run), and the step disappears when the same model is
+   run without isr (hand run). vbot sits at 70 to 100 mV, right where 3 n VT lies between 0
+   and 70 C. The step is a property of the model, not of the junction, and
+   tc_trimmed at slow is 85.9 ppm/C with it (best code 26). Tying the M5B and trim well to
+   VREF instead keeps that diode always in the reverse region and removed the steps (hand
+   run), but the body bias raised the output by 55 mV at slow and the tt temperature sweep
+   jumped to a second operating point, so it was not taken.
 
 Inline comments on device lines
    The first core netlist put ``* reason`` after each device. ngspice reads ``*`` as a
@@ -64,12 +163,48 @@ The kit's n-well diode is not a known device to ``signoff``
 Bias generator and buffer
 -------------------------
 
-Bias generator does not start on a fast supply ramp with enable high
-   With enable held high while vdda ramps in 1 us, at ss and 0 C, the generator stays at
-   zero current (hand run of the bias bench with a 1 us vdda ramp). The cause is not yet
-   separated. With enable raised after vdda is up, as the sequencer does, it starts on
-   every enable (bias_start, 2.78 us at slow). The datasheet asks for enable after vdda is
-   up, and the case is listed as open.
+Bias generator stays off when vdda ramps with enable high
+   With enable held high while vdda ramped from 0 in 1 us, the generator stayed at zero
+   current at ss and 0 C (hand run of the bias bench). Its injector was armed only by
+   power-down. The start node was pulled low through en_b only, so with en_b at 0 for the whole
+   ramp it followed vdda on the gate capacitance of the pMOS injector. It ended at 1.29 V with
+   vdda at 1.5 V, and the injector never turned on (hand run, ss, 0 C).
+
+   The start-up now senses the loop current as a level. The node idle is pulled up by MY, a
+   1/24 copy of the mn2 side taken from pgate, and pulled down by MYN, a 1/12 copy of mn1 taken
+   from ngate. Near zero current the degeneration resistor drops nothing and the mn2 side carries
+   four times mn1, so MY is twice MYN and idle rises. At the working point both sides carry the
+   same current, so MYN is twice MY and holds idle low. While idle is high, MS passes current
+   from pgate into ngate through MSE, which is gated by en. In power-down MYC holds idle at vdda
+   and MSE is open, so injection begins with the enable edge. At disable MSE opens before the
+   long MYC lifts idle, and MS then only charges its own source node with at most 1.8 fC,
+   against 0.1 to 0.7 pC at an enable (hand runs at the slow and fast corners, at ss, 0 C,
+   3.3 V and at tt, 27 C, 3.3 V). A 24 fF kit cmim from vdda to idle keeps idle near vdda
+   during a ramp, because the dead loop gives MY too little current to lift it in time.
+
+   Once running, the start-up draws the current of MY, 4 nA at tt, 27 C and 3.3 V (hand run,
+   idd_bias_ua of 0.4294 against 0.4254 before). In power-down the bias generator draws
+   0.0205 nA at the fast corner, against 0.031 nA before.
+
+   bias_start now also ramps both supplies from 0 in 1 us and in 1 ms with both enables held
+   high. ramp_start_us is the time from vdda reaching its final value until the bias current
+   is within 5% of final, worst of the two ramps, and must end within 5% of the current after
+   an enable. The project's own row bias_start_on_ramp holds it to 5 us at every corner.
+
+   ============  ========  =============  ===========  ==========
+   corner        start_us  ramp_start_us  idd_bias_ua  idd_off_na
+   ============  ========  =============  ===========  ==========
+   slow          2.68      1.43           0.332        0.000023
+   tt            2.53      1.58           0.404        0.00020
+   fast          2.34      1.51           0.541        0.0205
+   ============  ========  =============  ===========  ==========
+
+   These are schematic figures from ``signoff sim signoff/elkora.toml bias_start --corner
+   CORNER``. In each, the 1 ms ramp is already within 5% when vdda arrives, so the 1 us ramp
+   sets ramp_start_us. Hand runs of the same bench at eleven further crossings of ss, sf, fs, tt
+   and ff with 0 C or 70 C and 1.5 V or 3.3 V, and at tt, 27 C, 3.3 V, gave at most 2.06 us
+   (ss, 0 C, 3.3 V). Ten fixed-seed mismatch samples at ss and 0 C gave at most 1.53 us at
+   1.5 V and 2.47 us at 3.3 V.
 
 Phase margin without a feedback pin
    The buffer's feedback wire is inside the block, so buffer_pm cannot break the loop at a
@@ -97,6 +232,16 @@ Level shifter draws 50 uA with vddd absent
    idd_no_vddd_na of 50390). An nMOS of 0.3 um by 1 um, gated by x, now holds y low once x
    is high. The same run gives 1.45 nA.
 
+Supply current with vddd absent caught the core's start-up
+   With the rebuilt core, idd_no_vddd_na was 4.03 nA at tt and 3.3 V (``signoff sim``
+   supply), against 2 nA. The bench took the current 100 us after the 100 us vdda ramp, and
+   the core was still starting: the kick capacitors from vdda onto VREG and VREF carry the
+   fall of those nodes back to their final values. A hand run of the same deck read
+   2.16 nA at 100 us, 0.63 nA at 450 us, 0.30 nA at 1.45 ms and 0.24 nA at 2.85 ms after the
+   ramp, with an earlier core of the same kind. The window now starts 1 ms after the ramp,
+   where the final core reads 0.50 nA (hand run), and the bench takes about 3 minutes
+   longer.
+
 Timestep too small at a clock edge
    The wake and supply transients stopped at sequencer clock edges ("timestep too small",
    tt at 15.5 us, slow at 22.5 us). The default charge tolerance of ngspice (10 fC) is
@@ -110,3 +255,232 @@ Timestep too small at a clock edge
    clk, rst_n and enable), wake and supply pass at tt, slow and fast (``signoff sim``). The
    record was cut to 40 us, with enable at 3.75 us, and the wake bench takes about
    4 minutes a corner.
+
+Core layout
+-----------
+
+The core is drawn by ``layout/elkora_core.tcl`` from the kit's Magic generators, with the row
+and block helpers in ``layout/strips.tcl``, and ``make layout`` writes
+``build/layout/elkora_core.gds``. Each narrow-finger device is a stack of rows mirrored in
+pairs, so that two neighbouring rows share a well-tie stripe on the source net and a drain
+bus. Every block sits in its own n-well, tied to the source of its devices, inside a
+substrate ring on vss. The buses leave each row at its ends for metal3 columns beside the
+block, and metal4 joins the columns of different blocks. The sizes are a table of variables
+at the top of the script. ``doc/layout.png`` is drawn from the GDS by ``make layout-plot``.
+
+===============  ==========================================================================
+band, top first  blocks, left to right
+===============  ==========================================================================
+pre-regulator    M3, 48 rows of 250 fingers
+line regulator   M8, 32 rows of 250 fingers; the dummy well on leak (52 by 40 um) with the
+                 21 um cmim over it
+bias             M6 with M7, 6 rows of 150 fingers; M4, 2 rows of 50 fingers; M8C; MD2; MD1
+output stack     M5A, 84 fingers and two dummies at each end; M5B with the trim units, 142
+                 fingers and two dummies at each end; MQ1 to MQ4 in one row; MQ0
+replica          MLR with MLD between its two halves; MLB
+===============  ==========================================================================
+
+M6 takes whole drain contacts of the M6 and M7 rows, 8 or 9 in each row, spread evenly along
+the row and placed symmetrically about the middle row. M5B and the trim units share one strip
+of 10 um fingers, and each finger's gate goes to its own bus above the well. The fingers are
+ordered mirror-symmetrically about the middle of the strip, so every unit has its centroid
+there. Every dummy has its drain, source and gate on one net, so LVS drops it.
+
+=========  =========  ===================================================
+port       layer      place
+=========  =========  ===================================================
+vdda       Metal3     top of the column on the right of M3
+vss        Metal1     substrate ring, lower left corner
+vref       Metal4     left end of the vref line in the bias band
+trim_n4-0  Metal2     gate buses of M5B at the right edge, trim_n4 on top
+=========  =========  ===================================================
+
+==========================================================  =================================  ========
+check                                                       result                             time
+==========================================================  =================================  ========
+kit DRC deck, maximal set without density                   0 errors                           83 s
+LVS against the schematic as it stands                      refused, see below                 0 s
+LVS against a copy without well diodes and wire estimates   match                              31 s
+``signoff extract`` on that copy                            21262 MOS instances, 110 wires     30 s
+``make layout-rules``                                       rules hold                         3 s
+==========================================================  =================================  ========
+
+DRC and LVS are ``signoff run signoff/elkora_core.toml --only drc,lvs`` on one or two cores.
+``make layout`` takes 22 s and the layout covers 64,640 um2.
+
+Narrow fingers from Magic's generator
+   Single fingers of 0.2 by 2 um and 0.175 by 1 um, and strips of 16 of each with their well
+   tie, n-well and substrate ring, pass the kit's DRC deck (``make layout-fingers``, then the
+   kit's ``run_drc.py`` with one thread and no density). The generator's bare fingers break
+   M1.b, because the gate contact's metal1 comes within 0.164 um of the narrow source and
+   drain contacts, and M1.d and M2.d on the unwired contacts. The row helper moves the gate
+   contact up and gives each source and drain pad its minimum area.
+
+Finger width rounded to the grid
+   The generator rounds half the width to the 5 nm grid, so it draws a 0.175 um finger
+   0.18 um wide, and extraction gives w=0.18u, 2.9 % off and outside the 1 % that LVS allows.
+   The helper draws the finger 0.17 um wide and adds a 5 nm strip of active along the upper
+   edge of the channel. The gate in the GDS is then 0.175 um and extraction gives w=0.175u.
+
+One extracted instance per finger
+   ``signoff extract`` writes one instance for every finger: 16 for the 16-finger strip, and
+   21262 for the core, of which 12000 are M3 and 8000 are M8. Each instance carries the PSP
+   model's fixed 1 fS, so M3 and M8 together add about 20 pS, or 10 pA at 0.5 V, which is more
+   than the whole core draws at the slow corner. No bench has been run on that netlist.
+   Magic merges parallel fingers only
+   on a flattened layout (``flatten``, ``extract all``, ``ext2spice merge aggressive``), and
+   it then writes each device as one instance with M equal to its finger count, 26 instances
+   for the whole core in 8 s (hand run of Magic). The kit's sg13_hv_pmos passes m to PSP as
+   mult, and at tt with VSG = 0 and VSD = 0.5 V a w=0.175u instance with m=16 carries
+   228.0 fA, against 227.9 fA for w=2.8u with ng=16 and 235.5 fA for 16 separate instances
+   (hand run). Such a merged netlist, with the schematic's net names and the drawn wells'
+   diodes, can be named as the core's own ``extracted`` netlist. It is not built yet, so no
+   figure of the extracted core exists.
+
+Well diodes and wire estimates in the schematic
+   LVS refuses the schematic as it stands, because the wire estimates CWREG, CWC, CWA, CWG
+   and CWB are ideal capacitors, and ``signoff extract`` cannot extract the isolbox well
+   diodes (XDW3 to XDW5B and XDLK). Magic draws no n-well to substrate diode, so neither
+   extraction holds them. With both removed from a copy of the schematic, DRC and LVS pass.
+   The drawn wells of the narrow arrays are much larger than the schematic's outlines.
+
+   =======  ===================  =========  =============  =======================
+   well     devices              area, um2  perimeter, um  schematic outline, um
+   =======  ===================  =========  =============  =======================
+   vdda     M3                   23136      852            60 x 60
+   vreg     M8                   15610      810            60 x 40
+   vreg     MD1, MQ, MLx         653        448            none
+   vd1      MD2                  67.5       50.5           4 x 24
+   vcas8    M8C                  19.4       18.5           8 x 6
+   nodea    M6, M7               2035       454            12 x 12
+   gate     M4                   306        156            3 x 6
+   vref     M5A                  1484       271            30 x 32
+   vbot     M5B, trim units      2448       431            50 x 56
+   leak     dummy                2080       184            40 x 52
+   =======  ===================  =========  =============  =======================
+
+Diffusion of vbot on one terminal
+   Both extractions put 471 um2 and 3.7 mm of P+ diffusion on the source of MQ0, whose drawn
+   source is about 1 um2, while the other vbot terminals together carry 457 um2. The extracted
+   core thus holds a 471 um2 junction from vbot to MQ0's well on vreg that the layout does not
+   have. The cause in Magic is not yet found, and a merged netlist would need the area of each
+   terminal from the layout.
+
+Wiring capacitance of the drawn core
+   The largest couplings that ``signoff extract`` finds are below. Most of them lie between
+   the source and drain buses of the long arrays, and gate to nodea comes from the gate straps
+   of M6 and M7, which the sources cross on metal2.
+
+   ===========  ========
+   nets         C, fF
+   ===========  ========
+   vdda, vreg   2248
+   vcas8, vreg  1498
+   gate, nodea  551
+   vbot, vss    212
+   vbot, vref   188
+   gate, vref   175
+   nodea, vref  84
+   ===========  ========
+
+The core's own extracted netlist
+   ``make layout`` also writes ``build/layout/elkora_core.spice``, which
+   ``signoff/elkora_core.toml`` names as the core's ``extracted`` netlist. Magic reads the
+   GDS, flattens it, extracts capacitance only and merges parallel fingers
+   (``layout/extract.tcl``). ``layout/netlist.py`` then writes each device in the
+   schematic's form, with the width of all fingers and ng, and gives it the name, line order
+   and source side of the schematic device on the same nets. Ports and the ``wells``
+   parameter are taken from the schematic's .subckt line. Each drawn n-well gets one isolbox
+   with mf={wells}. Its net is traced from the well ties to the labels with KLayout, and its
+   w and l are the sides of the rectangle with the well's area and perimeter. The script
+   stops on metal that no device touches, on a well with no labelled net and on a schematic
+   net that the layout does not name. The netlist and the wiring of Magic's own extraction
+   both hold 5597 fF.
+
+Diffusion of vbot on one terminal, cause
+   Magic gives no diffusion of its own to a device whose source and drain are one net (MQ0 to
+   MQ4 and the dummies), and ext2spice charges the whole diffusion of that net to the first
+   such device it writes, which is MQ0. Such devices are written without areas, so the kit
+   computes their junctions from w and ng as in the schematic. Every other device keeps
+   Magic's drawn areas times its finger count. A merged device takes the areas of one
+   finger, which leaves out the longer end contacts (0.3 % of the M3 diffusion). The drawn
+   narrow fingers have 0.057 um2 of diffusion on each side, against 0.033 um2 in the kit's
+   estimate from ng, so the extracted M3, M8, M6, M7 and M4 carry 1.7 times the schematic's
+   junction area.
+
+Operating point of the extracted core
+   Written with m (w=0.175u m=12000), the merged devices gave no operating point at
+   abstol=1e-15 and gmin=1e-16 at any corner. ngspice fell back to a transient operating
+   point and core_tc printed VREF of 1e-10 mV (``signoff sim`` core_tc, tt). The form with ng
+   converges. The operating point of core_tc still depends on the order of the netlist's
+   lines. Three of six random orders of the schematic's own lines lose it at tt, at some of
+   the temperatures from 0 to 70 C (hand run, fresh operating point at codes 0, 16 and 31).
+   The M5B dummies, whose four terminals are all on vbot, tipped the extracted core the same
+   way at tt. They carry no current, so they are left out. With the schematic's order the
+   extracted core solves at all 45 points at tt and slow. Floating metal is refused outright,
+   because a net of capacitors alone leaves the matrix singular. Magic found five such nets,
+   the unused buses of the MLR, MQ and MQ0 rows, which are no longer drawn.
+
+Layout changes for the current schematic
+   XMLR has 5 fingers, drawn as 3 fingers of MLR, the 2 of MLD and 2 more of MLR, because
+   MLD must start on a source contact. XCKICK (30 by 30 um, vdda to vreg) is placed over M3
+   with its bottom plate on the M3 vreg column, and XCKR (9 by 9 um, vdda to vref) over the
+   bias band with its bottom plate on the vref line. Their top plates join the leak cap's
+   TopMetal1 line to vdda. The drawn n-wells are then as follows.
+
+   =======  ================  =========  =============  ===============
+   well     devices           area, um2  perimeter, um  isolbox w x l
+   =======  ================  =========  =============  ===============
+   vdda     M3                23136      851.6          361.84 x 63.94
+   vreg     M8                15610      810.0          361.84 x 43.14
+   vreg     MLR, MLD          439.3      295.1          144.5 x 3.04
+   vreg     MLB               253.4      172.8          83.36 x 3.04
+   vreg     MQ1 to MQ4        69.8       39.4           15.04 x 4.64
+   vreg     MD1               67.5       50.5           22.22 x 3.04
+   vreg     MQ0               9.1        12.1           3.34 x 2.72
+   vd1      MD2               67.5       50.5           22.22 x 3.04
+   vcas8    M8C               19.4       18.5           6.04 x 3.22
+   nodea    M6, M7            2035       454.4          217.84 x 9.34
+   gate     M4                305.7      156.0          73.84 x 4.14
+   vref     M5A               1484       270.6          123.28 x 12.04
+   vbot     M5B, trim units   2448       430.7          203.32 x 12.04
+   leak     dummy             2080       184.0          52 x 40
+   =======  ================  =========  =============  ===============
+
+Extracted core against the schematic
+   The figures below are ``signoff sim signoff/elkora_core.toml core_tc`` at vdda = 1.8 V, on
+   the extracted core and with ``--schematic``, from a copy of the project whose schematic
+   holds the isolbox values of the table above.
+
+   ======  =========  ==================  =========  =======  =============
+   corner  netlist    tc_best_ppm, ppm/C  best_code  vref_mv  well_shift_mv
+   ======  =========  ==================  =========  =======  =============
+   tt      layout     24.14               11         199.39   0.067
+   tt      schematic  23.74               10         200.17   0.067
+   slow    layout     86.50               27         166.54   0.068
+   slow    schematic  85.63               26         167.04   0.064
+   fast    layout     7.01                7          223.20   0.018
+   fast    schematic  7.00                7          223.20   0.018
+   ======  =========  ==================  =========  =======  =============
+
+   The solver shift stays under 0.02 mV on both netlists.
+
+LVS with the well diodes
+   ``signoff run signoff/elkora_core.toml --only lvs`` refuses a schematic with isolbox
+   instances ("XDW3 uses isolbox, which is neither a defined subcircuit nor a device of the
+   kit"). For such a schematic it extracts the layout with the kit's KLayout deck, which finds
+   an isolbox only in a drawn isolation box, so the core's plain n-wells could not match them
+   either. With the isolbox lines removed from a copy of the schematic, LVS matches. The own
+   netlist is compared with the schematic by the pex check, which counts the wells on each
+   net, so the schematic needs one isolbox for each drawn well. The layout steps take the
+   times below (one core for Magic, two for DRC).
+
+   ================================================  ======
+   step                                              time
+   ================================================  ======
+   ``make layout``, GDS                              25 s
+   ``make layout``, own netlist                      20 s
+   DRC, kit deck on two cores                        65 s
+   LVS                                               32 s
+   pex, comparison of the own netlist                28 s
+   ================================================  ======

@@ -115,3 +115,102 @@ Cases of the second review
        onto VREF.
      - core_startup runs codes 0, 16 and 31 and reports the slowest.
      - core_startup run at tt (slowest code 31), fast (code 0) and slow (not settled).
+
+Findings of the review of the first circuit and of the revised core
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 11
+     - blocker
+     - The threshold step of a narrow, short M8 against a wide M5 follows the kit's corners
+       (best-code VREF of 73.5, 194.3 and 281 mV at slow, tt and fast).
+     - M8 of 0.175 um by 1 um fingers against M5 fingers of 10 um by 1 um, two stacked
+       output devices, looked up at the core's densities with many-finger instances (the
+       table of candidates is in the design notes).
+     - device_step at tt, slow and fast: stacked step 203.6, 174.2 and 227.0 mV. core_tc:
+       tc_trimmed 23.8, 85.9 and 7.0 ppm/C, VREF at the best code 200.2, 167.0 and 223.2 mV
+       (``signoff sim``, schematic). The extracted core's figures are in the README.
+   * - 12
+     - serious
+     - The slow corner was starved: start-up over 2.5 s, and VREF moved by 0.74 mV when the
+       solver's abstol and gmin were lowered.
+     - The core runs on 3.7 pA at ss, 0 C and 1.5 V. The solver's shift came from gmin on the
+       four junctions of every well diode, so gmin in the options is 1e-16. The start-up is
+       set by the capacitance on VREF and vbot (see finding 16).
+     - core_startup 0.387 s at slow; solver_options 0.016 mV at slow (``signoff sim``,
+       schematic); core_ls at slow 0.042 %/V.
+   * - 13
+     - serious
+     - The off trim units' leakage from their gates at vdda lands on vbot and set the line
+       sensitivity (1.48 %/V at tt, code 0).
+     - Long channels in M3 and M8, a trim span of 80 to 142 fingers, and a companion beside
+       each unit (gate on the unit's pin, drain and source on vbot, well on VREG) at 6.5 % of
+       its width, which pushes back the same kind of current.
+     - core_ls at every code: 0.049, 0.042 and 0.141 %/V at tt, slow and fast
+       (``signoff sim``, schematic).
+   * - 14
+     - serious
+     - The n-well to substrate diodes were not compensated (0.75 mV at tt and 5.7 mV at slow
+       at 70 C).
+     - A replica: a dummy well held below VREG by a diode-connected long pMOS, mirrored into
+       vbot and VREF. A p+ junction in a higher well cannot balance the well diode, because
+       it leaks about a hundredth as much per area.
+     - well_leakage: 0.068, 0.061 and 0.018 mV at tt, slow and fast (``signoff sim``,
+       schematic, drawn well sizes).
+   * - 15
+     - serious
+     - The bias generator's start-up fired on the enable edge only and stayed off with enable
+       held high through a fast vdda ramp.
+     - A level-sensitive start-up compares two copies of the loop current and injects while
+       the loop sits near zero, for as long as it does.
+     - bias_start_on_ramp row (enable high through 1 us and 1 ms vdda ramps): 1.43, 1.58 and
+       1.51 us at slow, tt and fast (``signoff sim``).
+   * - 16
+     - blocker
+     - The start-up budget counted only VREF and node A, and the current floors were not
+       derived from it.
+     - The start-up sum is written beside the devices in the core's netlist. VREF and vbot
+       settle as one pole, (2 C_VREF + C_vbot) n VT / I7, so the trim span was cut, C_VREF
+       is the devices' own, and small cmims from vdda lift VREG and VREF on the ramp. The
+       plan's current floors (4.5 pA and 3 pA) are not met: the core runs on 2.19 pA and
+       1.27 pA, because at a fixed output more current needs more M5 capacitance.
+     - core_startup at codes 0, 16 and 31: 0.387 s at slow, 0.0126 s at tt, 0.0013 s at
+       fast (``signoff sim``, schematic).
+   * - 17
+     - serious
+     - Three stacked output devices would sit in subthreshold triode and give about 145 mV.
+     - Two stacked devices. The lower one keeps 85.6 mV at slow, a little under the 3 VT at
+       70 C asked for, and the trim takes up its triode term.
+     - device_step prints the lower device's smallest VSD (stack_low_vsd_min_mv): 95.9,
+       85.6 and 105.9 mV at tt, slow and fast. function_typical 195.7 mV at tt (wake).
+   * - 18
+     - serious
+     - The kit's PSP model adds 1 fS from drain to source in every instance, and an extracted
+       netlist with one instance per finger leaks picoamperes that do not follow temperature.
+     - M3, M8 and every array are one many-finger instance in the schematic. ``signoff
+       extract`` writes one instance per finger (21262 for the core), so the core is signed
+       off on its own merged netlist from ``make layout``, one instance per device.
+     - Instance counts in the design notes (Core layout). tc_trimmed on the extracted core
+       (signoff/elkora_core.toml).
+   * - 19
+     - serious
+     - The sequencer's clear is released by enable at any time against clk.
+     - Not built yet. The fix and its bench come with the sequencer's bench and flow.
+     - Not run (sequencer_bench and seq_flow are listed as not built).
+   * - 20
+     - serious
+     - The narrow hv pMOS fingers lie at the edge of the kit's generators and rules.
+     - Single fingers and 16-finger strips of 0.2 um by 2 um and 0.175 um by 1 um pass the
+       kit's DRC deck once their pads have minimum area and the gate contact is moved up.
+       Magic's generator draws a 0.175 um finger 0.18 um wide, so the layout draws 0.17 um
+       with a 5 nm strip of active.
+     - ``make layout-fingers`` with the kit's DRC deck (design notes); the core's DRC in
+       signoff/elkora_core.toml.

@@ -18,17 +18,18 @@ def _curves(folder, stem, codes):
 
 
 ZERO_CELSIUS = 273.15
-PAIRS = {"v(vw)": "", "v(vl)": "length_", "v(vn)": "width_"}
+PAIRS = {"v(vpair)": "", "v(vstack)": "stack_"}
 
 
 def device_step(folder):
-    columns = measure.read_columns(os.path.join(folder, "device_step"), list(PAIRS))
+    columns = measure.read_columns(os.path.join(folder, "device_step"), [*PAIRS, "v(vlow)"])
     temps = columns["temp-sweep"]
     figures = {}
     for column, prefix in PAIRS.items():
         slope, intercept = measure.line_fit(temps, columns[column])
         figures[f"{prefix}step_mv"] = (intercept - slope * ZERO_CELSIUS) * 1e3
         figures[f"{prefix}step_slope_uv_per_k"] = slope * 1e6
+    figures["stack_low_vsd_min_mv"] = min(columns["v(vlow)"]) * 1e3
     return figures
 
 
@@ -66,6 +67,28 @@ def core_startup(folder):
     return {"settle_s": times[code], "settle_slowest_code": code}
 
 
+# supply ramp of each record, in us
+RAMPS = {"bias_start_ramp_1u": 1, "bias_start_ramp_1m": 1000}
+
+
+def _ramp_start(path, enabled):
+    columns = measure.read_columns(path, ["v(vdda)", "i(vibias)"])
+    time, supply, current = columns["time"], columns["v(vdda)"], columns["i(vibias)"]
+    top = supply[-1]
+    if top <= 0 or supply[0] > 0.1 * top:
+        raise measure.MeasureError(f"{path}: the supply does not ramp up from 0")
+    up = next(t for t, volts in zip(time, supply) if volts >= top * (1 - 1e-6))
+    final = current[-1]
+    if abs(final - enabled) > abs(enabled) * 0.05:
+        raise measure.MeasureError(
+            f"{path}: the bias current ends at {final:.4g} A, not within 5% of {enabled:.4g} A after an enable"
+        )
+    band = abs(final) * 0.05
+    if all(abs(amps - final) <= band for t, amps in zip(time, current) if t >= up):
+        return 0.0
+    return measure.settle_time(time, current, final, band, start=up)
+
+
 def bias_start(folder):
     columns = measure.read_columns(os.path.join(folder, "bias_start.dat"), ["v(en)", "i(vibias)"])
     time, enable, current = columns["time"], columns["v(en)"], columns["i(vibias)"]
@@ -87,18 +110,28 @@ def bias_start(folder):
             break
     if len(rises) < 2:
         raise measure.MeasureError(f"{len(rises)} enables in the record, two needed")
-    starts = {}
+    starts, finals = {}, {}
     for index, (rise, fall) in enumerate(zip(rises, falls)):
         # the disable edge disturbs the pin current, so the record ends where final is taken
         end = fall - (fall - rise) * 0.02
         window = [(t, i) for t, i in zip(time, current) if rise <= t <= end]
         if len(window) < 3:
             raise measure.MeasureError(f"enable {index + 1} holds {len(window)} points")
-        final = measure.value_at(time, current, end)
-        band = abs(final) * 0.05
-        starts[index] = measure.settle_time(*zip(*window), final, band) + window[0][0] - rise
+        finals[index] = measure.value_at(time, current, end)
+        band = abs(finals[index]) * 0.05
+        starts[index] = measure.settle_time(*zip(*window), finals[index], band) + window[0][0] - rise
     index = measure.worst(starts)
-    return {"start_us": starts[index] * 1e6, "start_worst_enable": index + 1}
+
+    # each ramp must end at the current of the last enable
+    enabled = finals[len(finals) - 1]
+    ramps = {ramp: _ramp_start(os.path.join(folder, name), enabled) for name, ramp in RAMPS.items()}
+    ramp = measure.worst(ramps)
+    return {
+        "start_us": starts[index] * 1e6,
+        "start_worst_enable": index + 1,
+        "ramp_start_us": ramps[ramp] * 1e6,
+        "ramp_start_worst_ramp_us": ramp,
+    }
 
 
 # the input is high from 1 us to 3 us: the static current is read near the end of each level

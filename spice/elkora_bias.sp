@@ -33,14 +33,23 @@ XMPD pgate en vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1
 XMND ngate en_b vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 * start-up
-* as mp1: pulls the start node up once the loop runs
-XMY started pgate vdda vdda sg13_hv_pmos w=1.5u l=4u ng=1
-* long and weak. The start node must fall only after mse has opened, or the injector fires at every disable.
-XMYD started en_b vss vss sg13_hv_nmos w=0.3u l=10u ng=1
-* long: limits the injected current at 3.3 v
-XMS inject started vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1
-* small switch. It sits on the drain side so that the injector's channel charge stays off the start node at enable.
-XMSE ngate en_b inject vdda sg13_hv_pmos w=0.5u l=1u ng=1
+* idle compares my, a copy of the mn2 side, with myn, a copy of mn1. Near zero current degen
+* sits at vss and the mn2 side carries four times mn1, so my wins by two and idle rises. At the
+* working point both sides carry the same current, so myn wins by two and holds idle low.
+* 1/24 of mp2: about 4 nA once running
+XMY idle pgate vdda vdda sg13_hv_pmos w=0.75u l=48u ng=1
+* 1/12 of mn1: twice my once running
+XMYN idle ngate vss vss sg13_hv_nmos w=1u l=12u ng=1
+* long and weak: at disable idle must rise only after mse has opened, or the injector fires
+XMYC idle en vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1
+* short: enough injection at ss, 0 C and 1.5 V, where a ramp leaves idle below vdda
+XMS pgate idle inject vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+* wide enough not to limit ms. idle waits at vdda in power-down, so this switch starts the
+* injection with the enable edge.
+XMSE inject en ngate vss sg13_hv_nmos w=1u l=1u ng=1
+* about 24 fF, several times the rest of idle. It keeps idle near vdda when vdda ramps with
+* enable high, because the dead loop gives my too little current to lift idle in time.
+XCY vdda idle cap_cmim w=4u l=4u
 
 * wire estimate
 Cpgate pgate vss 3f
@@ -49,5 +58,5 @@ Cngate ngate vss 3f
 * wire estimate
 Cdegen degen vss 2f
 * wire estimate
-Cstarted started vss 1f
+Cidle idle vss 1f
 .ends

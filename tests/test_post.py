@@ -67,17 +67,26 @@ def test_core_startup_fails_without_its_final_value(tmp_path):
         post.core_startup(str(tmp_path))
 
 
-def test_device_step_extrapolates_to_zero_kelvin(tmp_path):
+@pytest.mark.parametrize("falling", [True, False])
+def test_device_step_extrapolates_to_zero_kelvin(tmp_path, falling):
     rows = []
     for t in temps():
         kelvin = t + 273.15
-        rows.append((t, 0.150 + 50e-6 * kelvin, 0.060 - 20e-6 * kelvin, 0.1))
-    write(tmp_path / "device_step", ["temp-sweep", "v(vw)", "v(vl)", "v(vn)"], rows)
+        low = 0.087 - 1e-4 * t if falling else 0.080 + 1e-4 * t
+        rows.append((t, 0.150 + 50e-6 * kelvin, 0.060 - 20e-6 * kelvin, low))
+    write(tmp_path / "device_step", ["temp-sweep", "v(vpair)", "v(vstack)", "v(vlow)"], rows)
     figures = post.device_step(str(tmp_path))
     assert figures["step_mv"] == pytest.approx(150.0)
     assert figures["step_slope_uv_per_k"] == pytest.approx(50.0)
-    assert figures["length_step_mv"] == pytest.approx(60.0)
-    assert figures["length_step_slope_uv_per_k"] == pytest.approx(-20.0)
+    assert figures["stack_step_mv"] == pytest.approx(60.0)
+    assert figures["stack_step_slope_uv_per_k"] == pytest.approx(-20.0)
+    assert figures["stack_low_vsd_min_mv"] == pytest.approx(80.0)
+
+
+def test_device_step_fails_without_the_stack(tmp_path):
+    write(tmp_path / "device_step", ["temp-sweep", "v(vpair)"], [(t, 0.1) for t in temps()])
+    with pytest.raises(ValueError):
+        post.device_step(str(tmp_path))
 
 
 def bias_record(path, taus):
@@ -95,19 +104,76 @@ def bias_record(path, taus):
     write(path, ["time", "v(en)", "i(vibias)"], rows)
 
 
+def ramp_record(path, ramp, tau, delay=0.5e-6, rows_per_us=100):
+    # the supply is up at ramp; the current starts delay later
+    rows = []
+    for index in range(int((ramp + 20e-6) * 1e6 * rows_per_us) + 1):
+        t = index / (rows_per_us * 1e6)
+        supply = 1.8 * min(t / ramp, 1.0)
+        current = 200e-9 * (1 - math.exp(-(t - ramp - delay) / tau)) if t > ramp + delay else 0.0
+        rows.append((t, supply, current))
+    write(path, ["time", "v(vdda)", "i(vibias)"], rows)
+
+
+def start_records(folder, enable_taus=(0.3e-6, 0.3e-6), ramp_taus=(0.3e-6, 0.3e-6)):
+    bias_record(folder / "bias_start.dat", enable_taus)
+    ramp_record(folder / "bias_start_ramp_1u", 1e-6, ramp_taus[0])
+    ramp_record(folder / "bias_start_ramp_1m", 1e-3, ramp_taus[1], rows_per_us=10)
+
+
 @pytest.mark.parametrize("taus,worst", [((1e-6, 0.3e-6), 1), ((0.3e-6, 1e-6), 2)])
 def test_bias_start_takes_the_slower_enable(tmp_path, taus, worst):
-    bias_record(tmp_path / "bias_start.dat", taus)
+    start_records(tmp_path, enable_taus=taus)
     figures = post.bias_start(str(tmp_path))
     assert figures["start_worst_enable"] == worst
     assert figures["start_us"] == pytest.approx(math.log(20), rel=2e-2)
 
 
 def test_bias_start_needs_two_enables(tmp_path):
+    start_records(tmp_path)
     rows = [(index * 1e-7, 1.8 if index > 10 else 0.0, 1e-7) for index in range(100)]
     write(tmp_path / "bias_start.dat", ["time", "v(en)", "i(vibias)"], rows)
     with pytest.raises(measure.MeasureError):
         post.bias_start(str(tmp_path))
+
+
+@pytest.mark.parametrize("taus,worst", [((1e-6, 0.3e-6), 1), ((0.3e-6, 1e-6), 1000)])
+def test_bias_start_takes_the_slower_ramp(tmp_path, taus, worst):
+    start_records(tmp_path, ramp_taus=taus)
+    figures = post.bias_start(str(tmp_path))
+    assert figures["ramp_start_worst_ramp_us"] == worst
+    # counted from the end of the ramp: 0.5 us of delay and 1 us x ln 20
+    assert figures["ramp_start_us"] == pytest.approx(0.5 + math.log(20), rel=2e-2)
+
+
+def test_bias_start_is_zero_when_the_current_follows_the_ramp(tmp_path):
+    start_records(tmp_path)
+    for name, ramp in post.RAMPS.items():
+        times = [ramp * 1e-6 * index / 100 for index in range(101)] + [ramp * 1e-6 + 1e-6 * index for index in range(1, 21)]
+        rows = [(t, 1.8 * min(t / (ramp * 1e-6), 1.0), 200e-9 * min(t / (ramp * 1e-6), 1.0)) for t in times]
+        write(tmp_path / name, ["time", "v(vdda)", "i(vibias)"], rows)
+    assert post.bias_start(str(tmp_path))["ramp_start_us"] == 0.0
+
+
+def test_bias_start_fails_when_a_ramp_never_starts(tmp_path):
+    start_records(tmp_path)
+    rows = [(index * 1e-8, 1.8 * min(index / 100, 1.0), 1e-12) for index in range(2101)]
+    write(tmp_path / "bias_start_ramp_1u", ["time", "v(vdda)", "i(vibias)"], rows)
+    with pytest.raises(measure.MeasureError, match="not within 5%"):
+        post.bias_start(str(tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_bias_start_fails_on_a_bad_ramp_record(tmp_path, damage):
+    start_records(tmp_path)
+    path = tmp_path / "bias_start_ramp_1m"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:5000] + "1.0e-03 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        post.bias_start(str(tmp_path))
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
 
 
 def wake_record(path, kick, tau, ready_at):

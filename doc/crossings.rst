@@ -1,0 +1,1025 @@
+Crossing runs
+=============
+
+CI judges every row at three corners (tt, slow and fast), which pair slow transistors with a
+low supply and cold, and fast transistors with a high supply and heat. The crossing runs put
+each block's benches once at the corners between them: slow and cold, fast and hot at 1.5 V
+(the pre-regulator's headroom), the skewed sf and fs corners, the level shifters and the whole
+circuit with vdda at 3.3 V and vddd at 1.08 V, vdda ramps of 10 us and 10 ms, and worst and
+best passives against typical transistors. They run outside CI because of their CPU time.
+
+Every figure is from the schematic, made by ``signoff sim`` on ``bench/crossings.toml``, which
+adds the crossing corners to the sign-off configuration. A case runs at its corner's supply
+and temperature, which replace a row's own (tc_trimmed is held at 1.5 V at fast_hot_low, for
+example). The ramp cases set the deck parameter ``ramp``. The supply bench runs its ramp cases
+at tt and 3.3 V, where the row with vddd held at 0 binds. A row that the specification binds at
+named corners only is not judged at the others, and its figure is printed. A case whose
+simulation fails, or that does not print a row's figure, counts as a miss.
+
+The page is written by ``make crossings``, which keeps each run and its log in
+``build/crossings``.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 10 10
+
+   * - corner
+     - process
+     - vdda
+     - temperature
+     - vddd
+     - passives
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - 1.2 V
+     - typ
+   * - slow
+     - ss
+     - 1.5 V
+     - 0 C
+     - 1.08 V
+     - wcs
+   * - fast
+     - ff
+     - 3.3 V
+     - 70 C
+     - 1.32 V
+     - bcs
+   * - slow_cold
+     - ss
+     - 1.5 V
+     - 0 C
+     - 1.08 V
+     - typ
+   * - fast_hot_low
+     - ff
+     - 1.5 V
+     - 70 C
+     - 1.32 V
+     - typ
+   * - sf_cold
+     - sf
+     - 1.5 V
+     - 0 C
+     - 1.08 V
+     - typ
+   * - sf_hot
+     - sf
+     - 3.3 V
+     - 70 C
+     - 1.32 V
+     - typ
+   * - fs_cold
+     - fs
+     - 1.5 V
+     - 0 C
+     - 1.08 V
+     - typ
+   * - fs_hot
+     - fs
+     - 3.3 V
+     - 70 C
+     - 1.32 V
+     - typ
+   * - slow_cold_high
+     - ss
+     - 3.3 V
+     - 0 C
+     - 1.08 V
+     - typ
+   * - sf_cold_high
+     - sf
+     - 3.3 V
+     - 0 C
+     - 1.08 V
+     - typ
+   * - tt_wcs
+     - tt
+     - 1.8 V
+     - 27 C
+     - 1.2 V
+     - wcs
+   * - tt_bcs
+     - tt
+     - 1.8 V
+     - 27 C
+     - 1.2 V
+     - bcs
+
+Results
+-------
+
+Of 86 judged figures, 3 missed their limit or were not produced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 12 16 10 16 8
+
+   * - case
+     - settings
+     - bench
+     - figure
+     - value
+     - limit
+     - status
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - best_code
+     - 28
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - solver_shift_mv
+     - 0.004248
+     - at most 0.1 mV
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - tc_best_ppm
+     - 96.37
+     - at most 150 ppm/C
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - vref_mv
+     - 165.8
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - well_shift_mv
+     - 0.1683
+     - at most 0.5 mV
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - best_code
+     - 6
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - solver_shift_mv
+     - 2.183e-06
+     - at most 0.1 mV
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - tc_best_ppm
+     - 11.02
+     - at most 150 ppm/C
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - vref_mv
+     - 224.1
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - well_shift_mv
+     - 0.04108
+     - at most 0.5 mV
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - best_code
+     - 7
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - solver_shift_mv
+     - 0.0003732
+     - at most 0.1 mV
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - tc_best_ppm
+     - 7.752
+     - at most 150 ppm/C
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - vref_mv
+     - 213
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - well_shift_mv
+     - 0.1528
+     - at most 0.5 mV
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - best_code
+     - 9
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - solver_shift_mv
+     - 1.91e-05
+     - at most 0.1 mV
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - tc_best_ppm
+     - 11.14
+     - at most 150 ppm/C
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - vref_mv
+     - 211.5
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - well_shift_mv
+     - 0.03928
+     - at most 0.5 mV
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - best_code
+     - 15
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - solver_shift_mv
+     - 0.007447
+     - at most 0.1 mV
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - tc_best_ppm
+     - 33.48
+     - at most 150 ppm/C
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - vref_mv
+     - 185.4
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - well_shift_mv
+     - 0.0289
+     - at most 0.5 mV
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - best_code
+     - 16
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - solver_shift_mv
+     - 3.283e-05
+     - at most 0.1 mV
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - tc_best_ppm
+     - 36.81
+     - at most 150 ppm/C
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - vref_mv
+     - 184.8
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_tc
+     - well_shift_mv
+     - 0.009685
+     - at most 0.5 mV
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.03483
+     - at most 0.5 %/V
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.07911
+     - at most 0.5 %/V
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.341
+     - at most 0.5 %/V
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.06166
+     - at most 0.5 %/V
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.03494
+     - at most 0.5 %/V
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_ls
+     - ls_pct_per_v
+     - 0.07341
+     - at most 0.5 %/V
+     - pass
+   * - tt
+     - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10u
+     - core_startup
+     - settle_s
+     - 0.008914
+     - at most 0.5 s
+     - pass
+   * - slow
+     - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10u
+     - core_startup
+     - settle_s
+     - 0.2989
+     - at most 0.5 s
+     - pass
+   * - fast
+     - ff, 3.3 V, 70 C, vddd 1.32 V, bcs passives, ramp 10u
+     - core_startup
+     - settle_s
+     - 0.0002652
+     - at most 0.5 s
+     - pass
+   * - tt
+     - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10m
+     - core_startup
+     - settle_s
+     - 0.01878
+     - at most 0.5 s
+     - pass
+   * - slow
+     - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10m
+     - core_startup
+     - settle_s
+     - 0.3002
+     - at most 0.5 s
+     - pass
+   * - fast
+     - ff, 3.3 V, 70 C, vddd 1.32 V, bcs passives, ramp 10m
+     - core_startup
+     - settle_s
+     - 0.01006
+     - at most 0.5 s
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - core_startup
+     - settle_s
+     - 0.2881
+     - at most 0.5 s
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_startup
+     - settle_s
+     - 0.001146
+     - at most 0.5 s
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_startup
+     - settle_s
+     - 0.1098
+     - at most 0.5 s
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - core_startup
+     - settle_s
+     - 0.001516
+     - at most 0.5 s
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - core_startup
+     - settle_s
+     - 0.5033
+     - at most 0.5 s
+     - miss
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - core_startup
+     - settle_s
+     - 0.1346
+     - at most 0.5 s
+     - pass
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives
+     - core_startup
+     - settle_s
+     - 0.01359
+     - at most 0.5 s
+     - pass
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives
+     - core_startup
+     - settle_s
+     - 0.0085
+     - at most 0.5 s
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ibias_ua
+     - 0.1817
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ramp_start_us
+     - 1.646
+     - at most 5 us
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - start_us
+     - 2.657
+     - at most 5 us
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ibias_ua
+     - 0.2231
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ramp_start_us
+     - 1.432
+     - at most 5 us
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - bias_start
+     - start_us
+     - 2.43
+     - at most 5 us
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ibias_ua
+     - 0.1827
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ramp_start_us
+     - 0.8334
+     - at most 5 us
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - start_us
+     - 2.589
+     - at most 5 us
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ibias_ua
+     - 0.2444
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ramp_start_us
+     - 1.722
+     - at most 5 us
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - start_us
+     - 2.338
+     - at most 5 us
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ibias_ua
+     - 0.1812
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - ramp_start_us
+     - 1.306
+     - at most 5 us
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - bias_start
+     - start_us
+     - 2.594
+     - at most 5 us
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ibias_ua
+     - 0.2429
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - ramp_start_us
+     - 1.718
+     - at most 5 us
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - bias_start
+     - start_us
+     - 2.391
+     - at most 5 us
+     - pass
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives
+     - bias_start
+     - ibias_ua
+     - 0.1805
+     -
+     - printed
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives
+     - bias_start
+     - ramp_start_us
+     - 1.821
+     - at most 5 us
+     - pass
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives
+     - bias_start
+     - start_us
+     - 2.51
+     - at most 5 us
+     - pass
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives
+     - bias_start
+     - ibias_ua
+     - 0.2284
+     -
+     - printed
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives
+     - bias_start
+     - ramp_start_us
+     - 1.355
+     - at most 5 us
+     - pass
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives
+     - bias_start
+     - start_us
+     - 2.508
+     - at most 5 us
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 77.32
+     - at least 55 deg
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 70.51
+     - at least 55 deg
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 77.03
+     - at least 55 deg
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 70.1
+     - at least 55 deg
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 90.38
+     - at least 55 deg
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 89.96
+     - at least 55 deg
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 77.43
+     - at least 55 deg
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 70.61
+     - at least 55 deg
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 77.26
+     - at least 55 deg
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 70.46
+     - at least 55 deg
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 77.66
+     - at least 55 deg
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 70.97
+     - at least 55 deg
+     - pass
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 78.29
+     - at least 55 deg
+     - pass
+   * - tt_wcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 71.83
+     - at least 55 deg
+     - pass
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives, cload 5p
+     - buffer_pm
+     - pm_deg
+     - 75.98
+     - at least 55 deg
+     - pass
+   * - tt_bcs
+     - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives, cload 10p
+     - buffer_pm
+     - pm_deg
+     - 68.67
+     - at least 55 deg
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - levelshift
+     - flip_ns
+     - 8.982
+     - at most 100 ns
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - levelshift
+     - flip_ns
+     - 7.128
+     - at most 100 ns
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - levelshift
+     - flip_ns
+     - 7.27
+     - at most 100 ns
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - levelshift
+     - flip_ns
+     - 3.107
+     - at most 100 ns
+     - pass
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - levelshift
+     - flip_ns
+     - 7.667
+     - at most 100 ns
+     - pass
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - levelshift
+     - flip_ns
+     - 3.076
+     - at most 100 ns
+     - pass
+   * - slow_cold_high
+     - ss, 3.3 V, 0 C, vddd 1.08 V
+     - levelshift
+     - flip_ns
+     - 4.004
+     - at most 100 ns
+     - pass
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - levelshift
+     - flip_ns
+     - 3.305
+     - at most 100 ns
+     - pass
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
+     - supply
+     - run
+     - failed (ngspice had not finished after 30 minutes (patience = 3 triples every time-out))
+     -
+     - miss
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
+     - supply
+     - idd_active_ua
+     - 2.85
+     - at most 4 uA
+     - pass
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
+     - supply
+     - idd_no_vddd_na
+     - 2.318
+     - at most 2 nA
+     - miss
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
+     - supply
+     - idd_pd_na
+     - 0.2005
+     - at most 2 nA
+     - pass
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_active_ua
+     - 2.369
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_no_vddd_na
+     - 0.3336
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_pd_na
+     - 0.00377
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_active_ua
+     - 2.918
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_no_vddd_na
+     - 11.5
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_pd_na
+     - 11.48
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_active_ua
+     - 2.382
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_no_vddd_na
+     - 0.389
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_pd_na
+     - 0.0373
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_active_ua
+     - 3.189
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_no_vddd_na
+     - 8.255
+     -
+     - printed
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_pd_na
+     - 7.1
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_active_ua
+     - 2.365
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_no_vddd_na
+     - 0.2499
+     -
+     - printed
+   * - fs_cold
+     - fs, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_pd_na
+     - 0.00808
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_active_ua
+     - 3.164
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_no_vddd_na
+     - 6.332
+     -
+     - printed
+   * - fs_hot
+     - fs, 3.3 V, 70 C, vddd 1.32 V
+     - supply
+     - idd_pd_na
+     - 2.212
+     -
+     - printed
+   * - slow_cold_high
+     - ss, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - ready_margin_us
+     - 17.34
+     - at least 0 us
+     - pass
+   * - slow_cold_high
+     - ss, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - settle_error_mv
+     - 0.5305
+     - at most 1 mV
+     - pass
+   * - slow_cold_high
+     - ss, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vout_mv
+     - 174.1
+     -
+     - printed
+   * - slow_cold_high
+     - ss, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vref_kick_mv
+     - 0.53
+     -
+     - printed
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - ready_margin_us
+     - 18.69
+     - at least 0 us
+     - pass
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - settle_error_mv
+     - 0.5397
+     - at most 1 mV
+     - pass
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vout_mv
+     - 207
+     -
+     - printed
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vref_kick_mv
+     - 0.535
+     -
+     - printed
