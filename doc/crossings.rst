@@ -114,7 +114,11 @@ Corners
 Results
 -------
 
-Of 86 judged figures, 3 missed their limit or were not produced.
+Of 88 judged figures, 3 missed their limit or were not produced:
+
+- supply at tt (tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u): idd_no_vddd_na 4.402, limit at most 2 nA
+- supply at slow_cold (ss, 1.5 V, 0 C, vddd 1.08 V): run ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.005e-06, timestep = 2.5e-20: trouble with node "vsup#branch", tran simulation(s) aborted
+- wake at sf_cold_high (sf, 3.3 V, 0 C, vddd 1.08 V): run ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.25016e-05, timestep = 2.5e-20: trouble with node "xtop.xseq.1", tran simulation(s) aborted and 1 more
 
 .. list-table::
    :header-rows: 1
@@ -131,35 +135,35 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - best_code
-     - 28
+     - 25
      -
      - printed
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - solver_shift_mv
-     - 0.004248
+     - 0.01678
      - at most 0.1 mV
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - tc_best_ppm
-     - 96.37
+     - 85.31
      - at most 150 ppm/C
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - vref_mv
-     - 165.8
+     - 167.6
      -
      - printed
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - well_shift_mv
-     - 0.1683
+     - 0.07381
      - at most 0.5 mV
      - pass
    * - fast_hot_low
@@ -173,14 +177,14 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_tc
      - solver_shift_mv
-     - 2.183e-06
+     - 5.931e-06
      - at most 0.1 mV
      - pass
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_tc
      - tc_best_ppm
-     - 11.02
+     - 9.829
      - at most 150 ppm/C
      - pass
    * - fast_hot_low
@@ -194,147 +198,147 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_tc
      - well_shift_mv
-     - 0.04108
+     - 0.01759
      - at most 0.5 mV
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - best_code
+     - 8
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - solver_shift_mv
+     - 0.00161
+     - at most 0.1 mV
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - tc_best_ppm
+     - 14.04
+     - at most 150 ppm/C
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - vref_mv
+     - 212.1
+     -
+     - printed
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
+     - core_tc
+     - well_shift_mv
+     - 0.03495
+     - at most 0.5 mV
+     - pass
+   * - sf_hot
+     - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - best_code
      - 7
      -
      - printed
-   * - sf_cold
-     - sf, 1.5 V, 0 C, vddd 1.08 V
-     - core_tc
-     - solver_shift_mv
-     - 0.0003732
-     - at most 0.1 mV
-     - pass
-   * - sf_cold
-     - sf, 1.5 V, 0 C, vddd 1.08 V
-     - core_tc
-     - tc_best_ppm
-     - 7.752
-     - at most 150 ppm/C
-     - pass
-   * - sf_cold
-     - sf, 1.5 V, 0 C, vddd 1.08 V
-     - core_tc
-     - vref_mv
-     - 213
-     -
-     - printed
-   * - sf_cold
-     - sf, 1.5 V, 0 C, vddd 1.08 V
-     - core_tc
-     - well_shift_mv
-     - 0.1528
-     - at most 0.5 mV
-     - pass
-   * - sf_hot
-     - sf, 3.3 V, 70 C, vddd 1.32 V
-     - core_tc
-     - best_code
-     - 9
-     -
-     - printed
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - solver_shift_mv
-     - 1.91e-05
+     - 1.895e-05
      - at most 0.1 mV
      - pass
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - tc_best_ppm
-     - 11.14
+     - 14.18
      - at most 150 ppm/C
      - pass
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - vref_mv
-     - 211.5
+     - 210.9
      -
      - printed
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - well_shift_mv
-     - 0.03928
+     - 0.04096
      - at most 0.5 mV
      - pass
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - best_code
-     - 15
+     - 13
      -
      - printed
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - solver_shift_mv
-     - 0.007447
+     - 0.007555
      - at most 0.1 mV
      - pass
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - tc_best_ppm
-     - 33.48
+     - 41.39
      - at most 150 ppm/C
      - pass
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - vref_mv
-     - 185.4
+     - 184.9
      -
      - printed
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - well_shift_mv
-     - 0.0289
+     - 0.007498
      - at most 0.5 mV
      - pass
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - best_code
-     - 16
+     - 14
      -
      - printed
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - solver_shift_mv
-     - 3.283e-05
+     - 5.646e-05
      - at most 0.1 mV
      - pass
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - tc_best_ppm
-     - 36.81
+     - 43.71
      - at most 150 ppm/C
      - pass
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - vref_mv
-     - 184.8
+     - 184.3
      -
      - printed
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_tc
      - well_shift_mv
-     - 0.009685
+     - 0.0005987
      - at most 0.5 mV
      - pass
    * - slow_cold
@@ -348,133 +352,133 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_ls
      - ls_pct_per_v
-     - 0.07911
+     - 0.07957
      - at most 0.5 %/V
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_ls
      - ls_pct_per_v
-     - 0.341
+     - 0.3411
      - at most 0.5 %/V
      - pass
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_ls
      - ls_pct_per_v
-     - 0.06166
+     - 0.05594
      - at most 0.5 %/V
      - pass
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_ls
      - ls_pct_per_v
-     - 0.03494
+     - 0.02771
      - at most 0.5 %/V
      - pass
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_ls
      - ls_pct_per_v
-     - 0.07341
+     - 0.0541
      - at most 0.5 %/V
      - pass
    * - tt
      - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10u
      - core_startup
      - settle_s
-     - 0.008914
+     - 0.01038
      - at most 0.5 s
      - pass
    * - slow
      - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10u
      - core_startup
      - settle_s
-     - 0.2989
+     - 0.3863
      - at most 0.5 s
      - pass
    * - fast
      - ff, 3.3 V, 70 C, vddd 1.32 V, bcs passives, ramp 10u
      - core_startup
      - settle_s
-     - 0.0002652
+     - 0.0003794
      - at most 0.5 s
      - pass
    * - tt
      - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10m
      - core_startup
      - settle_s
-     - 0.01878
+     - 0.0232
      - at most 0.5 s
      - pass
    * - slow
      - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10m
      - core_startup
      - settle_s
-     - 0.3002
+     - 0.3909
      - at most 0.5 s
      - pass
    * - fast
      - ff, 3.3 V, 70 C, vddd 1.32 V, bcs passives, ramp 10m
      - core_startup
      - settle_s
-     - 0.01006
+     - 0.01007
      - at most 0.5 s
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_startup
      - settle_s
-     - 0.2881
+     - 0.4162
      - at most 0.5 s
      - pass
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_startup
      - settle_s
-     - 0.001146
+     - 0.001268
      - at most 0.5 s
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_startup
      - settle_s
-     - 0.1098
+     - 0.04458
      - at most 0.5 s
      - pass
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - core_startup
      - settle_s
-     - 0.001516
+     - 0.00154
      - at most 0.5 s
      - pass
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - core_startup
      - settle_s
-     - 0.5033
+     - 0.2208
      - at most 0.5 s
-     - miss
+     - pass
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - core_startup
      - settle_s
-     - 0.1346
+     - 0.134
      - at most 0.5 s
      - pass
    * - tt_wcs
      - tt, 1.8 V, 27 C, vddd 1.2 V, wcs passives
      - core_startup
      - settle_s
-     - 0.01359
+     - 0.008766
      - at most 0.5 s
      - pass
    * - tt_bcs
      - tt, 1.8 V, 27 C, vddd 1.2 V, bcs passives
      - core_startup
      - settle_s
-     - 0.0085
+     - 0.009392
      - at most 0.5 s
      - pass
    * - slow_cold
@@ -816,10 +820,24 @@ Of 86 judged figures, 3 missed their limit or were not produced.
    * - tt
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
      - supply
-     - run
-     - failed (ngspice had not finished after 30 minutes (patience = 3 triples every time-out))
-     -
-     - miss
+     - idd_active_ua
+     - 2.85
+     - at most 4 uA
+     - pass
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
+     - supply
+     - idd_no_vddd_na
+     - 0.7989
+     - at most 2 nA
+     - pass
+   * - tt
+     - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
+     - supply
+     - idd_pd_na
+     - 0.2006
+     - at most 2 nA
+     - pass
    * - tt
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
      - supply
@@ -831,37 +849,23 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
      - supply
      - idd_no_vddd_na
-     - 2.318
+     - 4.402
      - at most 2 nA
      - miss
    * - tt
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
      - supply
      - idd_pd_na
-     - 0.2005
+     - 0.2006
      - at most 2 nA
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - supply
-     - idd_active_ua
-     - 2.369
+     - run
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.005e-06, timestep = 2.5e-20: trouble with node "vsup#branch", tran simulation(s) aborted
      -
-     - printed
-   * - slow_cold
-     - ss, 1.5 V, 0 C, vddd 1.08 V
-     - supply
-     - idd_no_vddd_na
-     - 0.3336
-     -
-     - printed
-   * - slow_cold
-     - ss, 1.5 V, 0 C, vddd 1.08 V
-     - supply
-     - idd_pd_na
-     - 0.00377
-     -
-     - printed
+     - miss
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
@@ -873,14 +877,14 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
      - idd_no_vddd_na
-     - 11.5
+     - 11.52
      -
      - printed
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
      - idd_pd_na
-     - 11.48
+     - 11.52
      -
      - printed
    * - sf_cold
@@ -894,35 +898,35 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_no_vddd_na
-     - 0.389
+     - 0.08206
      -
      - printed
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_pd_na
-     - 0.0373
+     - 0.03729
      -
      - printed
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_active_ua
-     - 3.189
+     - 3.191
      -
      - printed
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_no_vddd_na
-     - 8.255
+     - 9.395
      -
      - printed
    * - sf_hot
      - sf, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_pd_na
-     - 7.1
+     - 9.358
      -
      - printed
    * - fs_cold
@@ -936,49 +940,49 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_no_vddd_na
-     - 0.2499
+     - 0.06957
      -
      - printed
    * - fs_cold
      - fs, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_pd_na
-     - 0.00808
+     - 0.01069
      -
      - printed
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_active_ua
-     - 3.164
+     - 3.165
      -
      - printed
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_no_vddd_na
-     - 6.332
+     - 3.036
      -
      - printed
    * - fs_hot
      - fs, 3.3 V, 70 C, vddd 1.32 V
      - supply
      - idd_pd_na
-     - 2.212
+     - 2.925
      -
      - printed
    * - slow_cold_high
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - ready_margin_us
-     - 17.34
+     - 17.31
      - at least 0 us
      - pass
    * - slow_cold_high
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - settle_error_mv
-     - 0.5305
+     - 0.4432
      - at most 1 mV
      - pass
    * - slow_cold_high
@@ -992,34 +996,13 @@ Of 86 judged figures, 3 missed their limit or were not produced.
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - vref_kick_mv
-     - 0.53
+     - 0.443
      -
      - printed
    * - sf_cold_high
      - sf, 3.3 V, 0 C, vddd 1.08 V
      - wake
-     - ready_margin_us
-     - 18.69
-     - at least 0 us
-     - pass
-   * - sf_cold_high
-     - sf, 3.3 V, 0 C, vddd 1.08 V
-     - wake
-     - settle_error_mv
-     - 0.5397
-     - at most 1 mV
-     - pass
-   * - sf_cold_high
-     - sf, 3.3 V, 0 C, vddd 1.08 V
-     - wake
-     - vout_mv
-     - 207
+     - run
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.25016e-05, timestep = 2.5e-20: trouble with node "xtop.xseq.1", tran simulation(s) aborted and 1 more
      -
-     - printed
-   * - sf_cold_high
-     - sf, 3.3 V, 0 C, vddd 1.08 V
-     - wake
-     - vref_kick_mv
-     - 0.535
-     -
-     - printed
+     - miss

@@ -126,6 +126,20 @@ Start-up at the slow corner
       core_startup is 0.387 s at slow (code 0), 0.0126 s at tt and 0.0013 s at fast
       (``signoff sim``, schematic).
 
+   #. On the extracted core the same start-up took 1.09 s at slow, code 0 (``signoff
+      sim``). The drawn wiring carries VREG far above its final value on the ramp, and VREG
+      then settles through MD1 and MD2 on I3 - I8 alone with a time constant of about
+      0.3 s, while VREF follows it down. M3 went from 12000 to 16000 fingers, so that
+      I3 - I8 equals I8, and M5B from 80 to 86 fingers to bring the slow corner's best code
+      back from 30 to 27. The extracted core then gave 0.837 s at slow, code 31, and the
+      schematic 0.446 s (``signoff sim``).
+   #. Hand runs of the extracted netlist with the VREG cmim at 0, 12, 20 and 30 um all
+      came within 1 mV of their final value after 0.55 to 0.65 s at slow, codes 0 and 31.
+      The VREF and vbot pole, (2 C_VREF + C_vbot) n VT / I7, is 0.13 s on the extracted
+      core, with 1.96 pF on VREF and 5.3 pF on vbot at code 0 (hand AC runs), and the off
+      units' gates lift VREF to 440 mV on the ramp at code 0. The row is listed as missed
+      at slow with 0.837 s.
+
    The VREF cmim couples a fast supply step onto VREF by about 8 % of the step, and the
    core removes it with its own time constant (about 0.1 s at slow). The plan's floors of
    4.5 pA for I7 and 3 pA for I3 - I8 at ss, 0 C and 1.5 V are not met: the core runs on
@@ -261,7 +275,8 @@ Core layout
 
 The core is drawn by ``layout/elkora_core.tcl`` from the kit's Magic generators, with the row
 and block helpers in ``layout/strips.tcl``, and ``make layout`` writes
-``build/layout/elkora_core.gds``. Each narrow-finger device is a stack of rows mirrored in
+``build/layout/elkora_core.gds`` and the core's own extracted netlist
+``build/layout/elkora_core.spice``. Each narrow-finger device is a stack of rows mirrored in
 pairs, so that two neighbouring rows share a well-tie stripe on the source net and a drain
 bus. Every block sits in its own n-well, tied to the source of its devices, inside a
 substrate ring on vss. The buses leave each row at its ends for metal3 columns beside the
@@ -271,20 +286,21 @@ at the top of the script. ``doc/layout.png`` is drawn from the GDS by ``make lay
 ===============  ==========================================================================
 band, top first  blocks, left to right
 ===============  ==========================================================================
-pre-regulator    M3, 48 rows of 250 fingers
+pre-regulator    M3, 64 rows of 250 fingers, with the 30 um VREG cmim over it
 line regulator   M8, 32 rows of 250 fingers; the dummy well on leak (52 by 40 um) with the
                  21 um cmim over it
-bias             M6 with M7, 6 rows of 150 fingers; M4, 2 rows of 50 fingers; M8C; MD2; MD1
-output stack     M5A, 84 fingers and two dummies at each end; M5B with the trim units, 142
+bias             M6 with M7, 6 rows of 150 fingers; M4, 2 rows of 50 fingers; M8C; MD2;
+                 MD1; the 9 um VREF cmim over the band
+output stack     M5A, 84 fingers and two dummies at each end; M5B with the trim units, 148
                  fingers and two dummies at each end; MQ1 to MQ4 in one row; MQ0
-replica          MLR with MLD between its two halves; MLB
+replica          MLR in two parts with MLD between them; MLB
 ===============  ==========================================================================
 
 M6 takes whole drain contacts of the M6 and M7 rows, 8 or 9 in each row, spread evenly along
 the row and placed symmetrically about the middle row. M5B and the trim units share one strip
 of 10 um fingers, and each finger's gate goes to its own bus above the well. The fingers are
 ordered mirror-symmetrically about the middle of the strip, so every unit has its centroid
-there. Every dummy has its drain, source and gate on one net, so LVS drops it.
+there. Every dummy has its drain, source and gate on one net.
 
 =========  =========  ===================================================
 port       layer      place
@@ -295,18 +311,21 @@ vref       Metal4     left end of the vref line in the bias band
 trim_n4-0  Metal2     gate buses of M5B at the right edge, trim_n4 on top
 =========  =========  ===================================================
 
-==========================================================  =================================  ========
-check                                                       result                             time
-==========================================================  =================================  ========
-kit DRC deck, maximal set without density                   0 errors                           83 s
-LVS against the schematic as it stands                      refused, see below                 0 s
-LVS against a copy without well diodes and wire estimates   match                              31 s
-``signoff extract`` on that copy                            21262 MOS instances, 110 wires     30 s
-``make layout-rules``                                       rules hold                         3 s
-==========================================================  =================================  ========
+=======================================================  ===============================  ======
+check                                                    result                           time
+=======================================================  ===============================  ======
+``make layout``, GDS and own netlist                     written                          45 s
+kit DRC deck, maximal set without density                0 errors                         85 s
+pex, own netlist against the schematic                   match, 5.6 pF of wiring          28 s
+LVS against the schematic                                refused, see below (listed)      1 s
+LVS against a copy without the isolbox lines             match (hand run)                 32 s
+``signoff extract``                                      21262 MOS instances              30 s
+``make layout-rules``                                    rules hold                       3 s
+=======================================================  ===============================  ======
 
-DRC and LVS are ``signoff run signoff/elkora_core.toml --only drc,lvs`` on one or two cores.
-``make layout`` takes 22 s and the layout covers 64,640 um2.
+The checks are ``signoff run signoff/elkora_core.toml --only`` with the check's name, on one
+or two cores. The layout covers 64,640 um2 before the larger M3 (signoff figure
+elkora_core.area_um2).
 
 Narrow fingers from Magic's generator
    Single fingers of 0.2 by 2 um and 0.175 by 1 um, and strips of 16 of each with their well
@@ -323,164 +342,87 @@ Finger width rounded to the grid
    edge of the channel. The gate in the GDS is then 0.175 um and extraction gives w=0.175u.
 
 One extracted instance per finger
-   ``signoff extract`` writes one instance for every finger: 16 for the 16-finger strip, and
-   21262 for the core, of which 12000 are M3 and 8000 are M8. Each instance carries the PSP
-   model's fixed 1 fS, so M3 and M8 together add about 20 pS, or 10 pA at 0.5 V, which is more
-   than the whole core draws at the slow corner. No bench has been run on that netlist.
-   Magic merges parallel fingers only
-   on a flattened layout (``flatten``, ``extract all``, ``ext2spice merge aggressive``), and
-   it then writes each device as one instance with M equal to its finger count, 26 instances
-   for the whole core in 8 s (hand run of Magic). The kit's sg13_hv_pmos passes m to PSP as
-   mult, and at tt with VSG = 0 and VSD = 0.5 V a w=0.175u instance with m=16 carries
-   228.0 fA, against 227.9 fA for w=2.8u with ng=16 and 235.5 fA for 16 separate instances
-   (hand run). Such a merged netlist, with the schematic's net names and the drawn wells'
-   diodes, can be named as the core's own ``extracted`` netlist. It is not built yet, so no
-   figure of the extracted core exists.
-
-Well diodes and wire estimates in the schematic
-   LVS refuses the schematic as it stands, because the wire estimates CWREG, CWC, CWA, CWG
-   and CWB are ideal capacitors, and ``signoff extract`` cannot extract the isolbox well
-   diodes (XDW3 to XDW5B and XDLK). Magic draws no n-well to substrate diode, so neither
-   extraction holds them. With both removed from a copy of the schematic, DRC and LVS pass.
-   The drawn wells of the narrow arrays are much larger than the schematic's outlines.
-
-   =======  ===================  =========  =============  =======================
-   well     devices              area, um2  perimeter, um  schematic outline, um
-   =======  ===================  =========  =============  =======================
-   vdda     M3                   23136      852            60 x 60
-   vreg     M8                   15610      810            60 x 40
-   vreg     MD1, MQ, MLx         653        448            none
-   vd1      MD2                  67.5       50.5           4 x 24
-   vcas8    M8C                  19.4       18.5           8 x 6
-   nodea    M6, M7               2035       454            12 x 12
-   gate     M4                   306        156            3 x 6
-   vref     M5A                  1484       271            30 x 32
-   vbot     M5B, trim units      2448       431            50 x 56
-   leak     dummy                2080       184            40 x 52
-   =======  ===================  =========  =============  =======================
+   ``signoff extract`` writes one instance for every finger: 16 for a 16-finger strip, and
+   21262 for the first drawn core, of which 12000 were M3 and 8000 M8. Each instance carries
+   the PSP model's fixed 1 fS, so M3 and M8 together would add about 20 pS, or 10 pA at
+   0.5 V, more than the whole core draws at the slow corner. Magic merges parallel fingers
+   only on a flattened layout (``flatten``, ``extract all``, ``ext2spice merge``). So
+   ``layout/extract.tcl`` extracts a flat copy with capacitance only, and
+   ``layout/netlist.py`` writes each merged device in the schematic's form (the width of all
+   fingers and ng), with the name, line order and source side of the schematic device on the
+   same nets, the ports and ``wells`` parameter of the schematic's .subckt line, and one
+   isolbox with mf={wells} for each drawn n-well. A well's net is traced from its ties to the
+   labels with KLayout, and its w and l are the sides of the rectangle with its area and
+   perimeter. ``signoff/elkora.toml`` and ``signoff/elkora_core.toml`` name this netlist as
+   the core's ``extracted`` one. Written with m instead of ng (w=0.175u m=12000), the same
+   devices gave no operating point at any corner, and ngspice fell back to a transient
+   operating point with VREF near 0 (``signoff sim`` core_tc, tt).
 
 Diffusion of vbot on one terminal
-   Both extractions put 471 um2 and 3.7 mm of P+ diffusion on the source of MQ0, whose drawn
-   source is about 1 um2, while the other vbot terminals together carry 457 um2. The extracted
-   core thus holds a 471 um2 junction from vbot to MQ0's well on vreg that the layout does not
-   have. The cause in Magic is not yet found, and a merged netlist would need the area of each
-   terminal from the layout.
+   Both extractions first put 471 um2 and 3.7 mm of P+ diffusion on the source of MQ0, a
+   junction from vbot to VREG that the layout does not have. Magic gives no diffusion of its
+   own to a device whose source and drain are one net (MQ0 to MQ4 and the dummies), and
+   ext2spice charges the whole diffusion of that net to the first such device it writes.
+   Such devices are now written without areas, so the kit computes their junctions from w
+   and ng as in the schematic. Every other device keeps Magic's drawn areas. The drawn narrow
+   fingers have 0.057 um2 of diffusion on each side, against 0.033 um2 in the kit's estimate
+   from ng, so the extracted M3, M8, M6, M7 and M4 carry 1.7 times the schematic's junction
+   area.
 
-Wiring capacitance of the drawn core
-   The largest couplings that ``signoff extract`` finds are below. Most of them lie between
-   the source and drain buses of the long arrays, and gate to nodea comes from the gate straps
-   of M6 and M7, which the sources cross on metal2.
+Floating metal and the operating point
+   Magic found five metal nets that no device touched (unused buses of the MLR, MQ and MQ0
+   rows). A net of capacitors alone leaves the matrix singular, and the extracted core's
+   operating point failed ("check node xcore.m2_72004_3320#"). The buses are no longer
+   drawn, and ``layout/netlist.py`` refuses such a net. The operating point of core_tc also
+   depends on the order of the netlist's lines: three of six random orders of the
+   schematic's own lines lost it at tt at some temperatures (hand runs at codes 0, 16 and
+   31). The M5B dummies, whose four terminals are all on vbot, tipped the extracted core the
+   same way at tt. They carry no current and are left out of the own netlist.
 
-   ===========  ========
-   nets         C, fF
-   ===========  ========
-   vdda, vreg   2248
-   vcas8, vreg  1498
-   gate, nodea  551
-   vbot, vss    212
-   vbot, vref   188
-   gate, vref   175
-   nodea, vref  84
-   ===========  ========
+Wire estimates and well diodes against LVS
+   LVS refuses ideal capacitors, so the schematic's wire estimates (CWREG, CWC, CWA, CWG and
+   CWB) came out once the core was drawn, and the extracted wiring replaces them. LVS also
+   refuses the schematic's isolbox well diodes ("XDW3 uses isolbox, which is neither a
+   defined subcircuit nor a device of the kit"). For such a schematic ``signoff`` extracts
+   the layout with the kit's KLayout deck, which finds an isolbox only in a drawn isolation
+   box, so plain n-wells cannot match them. Without the isolbox lines no netlist would carry
+   the wells' leakage, and the pex check, which compares the own netlist with the schematic,
+   then fails on the own netlist's wells. The schematic therefore keeps one isolbox for each
+   drawn well, pex passes, and the LVS item is listed as a fault of the tool, with pex and a
+   hand LVS run on a copy without the isolbox lines standing in.
 
-The core's own extracted netlist
-   ``make layout`` also writes ``build/layout/elkora_core.spice``, which
-   ``signoff/elkora_core.toml`` names as the core's ``extracted`` netlist. Magic reads the
-   GDS, flattens it, extracts capacitance only and merges parallel fingers
-   (``layout/extract.tcl``). ``layout/netlist.py`` then writes each device in the
-   schematic's form, with the width of all fingers and ng, and gives it the name, line order
-   and source side of the schematic device on the same nets. Ports and the ``wells``
-   parameter are taken from the schematic's .subckt line. Each drawn n-well gets one isolbox
-   with mf={wells}. Its net is traced from the well ties to the labels with KLayout, and its
-   w and l are the sides of the rectangle with the well's area and perimeter. The script
-   stops on metal that no device touches, on a well with no labelled net and on a schematic
-   net that the layout does not name. The netlist and the wiring of Magic's own extraction
-   both hold 5597 fF.
+Planted layout faults
+   The first layout fault ties M5A's well into the vbot column (``tests/faults/m5a_well_on_vbot.patch``).
+   LVS catches it on a copy of the schematic without its isolbox lines ("port vref lacks 1
+   sg13_hv_pmos body", hand run), and pex reports it as a mismatch of the own netlist. pex
+   reports a mismatch as an error rather than a failed item, and the fault runner counts no
+   error as a catch (``signoff run signoff/elkora_core.toml``, faults: "no item of pex went
+   from pass to fail"). The case stays planted and listed. A second fault packs the output
+   stack's gate buses at 0.5 um instead of 0.6 um (``tests/faults/gate_buses_packed.patch``),
+   which the kit's DRC deck catches as six M2.b spaces of 0.2 um (hand run of ``--only
+   drc,pex`` on a patched copy; pex still passes).
 
-Diffusion of vbot on one terminal, cause
-   Magic gives no diffusion of its own to a device whose source and drain are one net (MQ0 to
-   MQ4 and the dummies), and ext2spice charges the whole diffusion of that net to the first
-   such device it writes, which is MQ0. Such devices are written without areas, so the kit
-   computes their junctions from w and ng as in the schematic. Every other device keeps
-   Magic's drawn areas times its finger count. A merged device takes the areas of one
-   finger, which leaves out the longer end contacts (0.3 % of the M3 diffusion). The drawn
-   narrow fingers have 0.057 um2 of diffusion on each side, against 0.033 um2 in the kit's
-   estimate from ng, so the extracted M3, M8, M6, M7 and M4 carry 1.7 times the schematic's
-   junction area.
-
-Operating point of the extracted core
-   Written with m (w=0.175u m=12000), the merged devices gave no operating point at
-   abstol=1e-15 and gmin=1e-16 at any corner. ngspice fell back to a transient operating
-   point and core_tc printed VREF of 1e-10 mV (``signoff sim`` core_tc, tt). The form with ng
-   converges. The operating point of core_tc still depends on the order of the netlist's
-   lines. Three of six random orders of the schematic's own lines lose it at tt, at some of
-   the temperatures from 0 to 70 C (hand run, fresh operating point at codes 0, 16 and 31).
-   The M5B dummies, whose four terminals are all on vbot, tipped the extracted core the same
-   way at tt. They carry no current, so they are left out. With the schematic's order the
-   extracted core solves at all 45 points at tt and slow. Floating metal is refused outright,
-   because a net of capacitors alone leaves the matrix singular. Magic found five such nets,
-   the unused buses of the MLR, MQ and MQ0 rows, which are no longer drawn.
-
-Layout changes for the current schematic
-   XMLR has 5 fingers, drawn as 3 fingers of MLR, the 2 of MLD and 2 more of MLR, because
-   MLD must start on a source contact. XCKICK (30 by 30 um, vdda to vreg) is placed over M3
-   with its bottom plate on the M3 vreg column, and XCKR (9 by 9 um, vdda to vref) over the
-   bias band with its bottom plate on the vref line. Their top plates join the leak cap's
-   TopMetal1 line to vdda. The drawn n-wells are then as follows.
-
-   =======  ================  =========  =============  ===============
-   well     devices           area, um2  perimeter, um  isolbox w x l
-   =======  ================  =========  =============  ===============
-   vdda     M3                23136      851.6          361.84 x 63.94
-   vreg     M8                15610      810.0          361.84 x 43.14
-   vreg     MLR, MLD          439.3      295.1          144.5 x 3.04
-   vreg     MLB               253.4      172.8          83.36 x 3.04
-   vreg     MQ1 to MQ4        69.8       39.4           15.04 x 4.64
-   vreg     MD1               67.5       50.5           22.22 x 3.04
-   vreg     MQ0               9.1        12.1           3.34 x 2.72
-   vd1      MD2               67.5       50.5           22.22 x 3.04
-   vcas8    M8C               19.4       18.5           6.04 x 3.22
-   nodea    M6, M7            2035       454.4          217.84 x 9.34
-   gate     M4                305.7      156.0          73.84 x 4.14
-   vref     M5A               1484       270.6          123.28 x 12.04
-   vbot     M5B, trim units   2448       430.7          203.32 x 12.04
-   leak     dummy             2080       184.0          52 x 40
-   =======  ================  =========  =============  ===============
+Wiring of the drawn core
+   The largest couplings that ``signoff extract`` finds lie between the source and drain
+   buses of the long arrays (vdda to VREG 3.0 pF once M3 grew to 16000 fingers, vcas8 to
+   VREG 1.5 pF), and between the gate straps of M6 and M7 and the sources that cross them on
+   metal2 (gate to node A 0.55 pF). They carry VREG up on the supply ramp and add about
+   40 % to the capacitance of VREF, vbot and VREG, which is why the extracted core starts
+   more slowly than the schematic (start-up at the slow corner, above).
 
 Extracted core against the schematic
-   The figures below are ``signoff sim signoff/elkora_core.toml core_tc`` at vdda = 1.8 V, on
-   the extracted core and with ``--schematic``, from a copy of the project whose schematic
-   holds the isolbox values of the table above.
+   The figures are ``signoff sim signoff/elkora.toml core_tc core_ls core_startup --corner
+   CORNER --samples 0``, on the own extracted netlist and with ``--schematic``.
 
-   ======  =========  ==================  =========  =======  =============
-   corner  netlist    tc_best_ppm, ppm/C  best_code  vref_mv  well_shift_mv
-   ======  =========  ==================  =========  =======  =============
-   tt      layout     24.14               11         199.39   0.067
-   tt      schematic  23.74               10         200.17   0.067
-   slow    layout     86.50               27         166.54   0.068
-   slow    schematic  85.63               26         167.04   0.064
-   fast    layout     7.01                7          223.20   0.018
-   fast    schematic  7.00                7          223.20   0.018
-   ======  =========  ==================  =========  =======  =============
+   ======  =========  ===========  =========  =======  ==========  ===========  ==========
+   corner  netlist    tc, ppm/C    best code  VREF mV  LS, %/V     start-up, s  wells, mV
+   ======  =========  ===========  =========  =======  ==========  ===========  ==========
+   tt      layout     26.7         9          198.85   0.045       0.0245       0.0072
+   tt      schematic  28.0         9          198.83   0.045       0.0091       0.0070
+   slow    layout     99.3         27         165.11   0.031       0.837        0.0102
+   slow    schematic  98.2         27         165.01   0.030       0.446        0.0082
+   fast    layout     12.5         5          222.61   0.145       0.0016       0.0199
+   fast    schematic  12.1         5          222.60   0.145       0.0013       0.0200
+   ======  =========  ===========  =========  =======  ==========  ===========  ==========
 
-   The solver shift stays under 0.02 mV on both netlists.
-
-LVS with the well diodes
-   ``signoff run signoff/elkora_core.toml --only lvs`` refuses a schematic with isolbox
-   instances ("XDW3 uses isolbox, which is neither a defined subcircuit nor a device of the
-   kit"). For such a schematic it extracts the layout with the kit's KLayout deck, which finds
-   an isolbox only in a drawn isolation box, so the core's plain n-wells could not match them
-   either. With the isolbox lines removed from a copy of the schematic, LVS matches. The own
-   netlist is compared with the schematic by the pex check, which counts the wells on each
-   net, so the schematic needs one isolbox for each drawn well. The layout steps take the
-   times below (one core for Magic, two for DRC).
-
-   ================================================  ======
-   step                                              time
-   ================================================  ======
-   ``make layout``, GDS                              25 s
-   ``make layout``, own netlist                      20 s
-   DRC, kit deck on two cores                        65 s
-   LVS                                               32 s
-   pex, comparison of the own netlist                28 s
-   ================================================  ======
+   The solver shift is under 0.02 mV on both netlists at every corner.

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The table holds each finding of the architecture's design review and each case of the second
-review of the plan, with the fix taken here and the run that covers it. A run named as
-``signoff sim`` is ``signoff sim signoff/elkora.toml BENCH --corner CORNER`` on the
-schematic. "Not run" means that no simulation of the case has been made yet.
+The tables hold each finding of the architecture's design review, each case of the second
+review of the plan, and each finding of the review of the first circuit and of the revised
+core, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
+``signoff sim signoff/elkora.toml BENCH --corner CORNER``, on the schematic where the row says
+so and otherwise on the core's own extracted netlist. "Not run" means that no simulation of
+the case has been made yet.
 
 Findings of the architecture review
 -----------------------------------
@@ -22,24 +24,26 @@ Findings of the architecture review
      - blocker
      - Body bias from the core's own PTAT nodes leaves about 15 mV at zero slope, far below
        the 180 mV that function_typical needs.
-     - No body bias. The threshold step comes from geometry (narrow, short M8 against wide,
-       2 um long M5), and two output devices are stacked. One step is 126 mV at tt.
-     - device_step run at tt, slow and fast (``signoff sim``). function_typical met at tt
-       with 186.9 mV (wake). tc_trimmed met at tt and fast, open at slow (listed).
+     - No body bias. The threshold step comes from channel width (0.175 um by 1 um M8
+       fingers against 10 um by 1 um M5 fingers), and two output devices are stacked. The
+       stack's step is 203.6 mV at tt.
+     - device_step at tt, slow and fast (``signoff sim``). function_typical and tc_trimmed
+       on the extracted core, figures in the README.
    * - 2
      - serious
      - The buffer's input device throws charge onto VREF at enable, and the core takes
        milliseconds to remove it.
-     - A 40 um by 40 um cmim on VREF, a 1 um by 2 um VREF-side input device with its well
-       on vdda, and defined power-down levels of the tail and first stage.
-     - wake run at tt, slow and fast. The kick is 0.12, 0.10 and 0.10 mV and wake_settling
-       is met at all three.
+     - A 1 um by 2 um VREF-side input device with its well on vdda, and defined power-down
+       levels of the tail and first stage. The devices on VREF give it about 1.5 pF, so no
+       cmim is added there, because the slow corner's start-up cannot take more.
+     - wake at tt, slow and fast: vref_kick_mv and wake_settling in the README.
    * - 3
      - serious
      - The start-up budget counted only the linear part of the approach.
      - core_startup runs a 2.5 s record, past the 0.5 s limit, so a slow approach is measured
        rather than assumed.
-     - core_startup run at tt, slow and fast. Met at tt and fast, open at slow (listed).
+     - core_startup at tt, slow and fast on the extracted core. Met at tt and fast, missed
+       at slow (0.837 s, listed); the schematic gives 0.446 s at slow.
    * - 4
      - serious
      - With vddd absent both pull-downs of a level shifter are off while vdda ramps, and
@@ -62,9 +66,10 @@ Findings of the architecture review
      - serious
      - A PTAT pre-regulator output is highest when hot and can leave M3 without headroom at
        1.5 V.
-     - The diode stack sets VREG near 0.87 V at tt.
-     - core_tc at fast with vdda 1.5 V: 92.5 ppm/C at code 31, met. core_ls at fast and
-       70 C: 0.35 %/V.
+     - The diode stack sets VREG near 1.04 V at tt. At ff, 70 C and 1.5 V it reaches
+       1.238 V, 38 mV above the plan's bound, which leaves M3 0.26 V, still about 9 VT.
+     - Hand operating points at ff, 70 C, 1.5 V (design notes); the crossing runs
+       (doc/crossings.rst).
    * - 7
      - minor
      - Power-down waited for a clock edge.
@@ -80,13 +85,15 @@ Findings of the architecture review
    * - 9
      - minor
      - Off-state leakage at ff and 70 C may exceed the 20 nA stretch row.
-     - None yet.
-     - supply run at fast: 19.96 nA, met with little margin.
+     - None in the other blocks. The core draws 17.4 nA at ff, 70 C and 3.3 V (hand
+       operating point), above the plan's 12 nA, because M3 carries twice I8 for the
+       start-up at slow.
+     - supply at fast (idd_power_down_hot, stretch): figure in the README.
    * - 10
      - minor
      - Line-sensitivity budget arithmetic.
      - The figure is (Vmax - Vmin) / (Vmean x 1.8 V), with unit tests of the measurement.
-     - core_ls run at tt, slow and fast, open (listed).
+     - core_ls at tt, slow and fast on the extracted core, met.
 
 Cases of the second review
 --------------------------
@@ -104,17 +111,18 @@ Cases of the second review
      - serious
      - The n-well to substrate diodes of the core's wells were in no netlist, so no TC run
        saw their leakage.
-     - Each well now has its diode, drawn as the kit's isolation-box junction with the
-       well's area and perimeter. A dummy p+ junction on node A was tried as compensation and
-       moved nothing, because the MOS junctions leak orders below the well diode. Still open.
-     - well_leakage row (core_tc, output at code 16 and 70 C with and without the diodes):
-       tt 0.75 mV, slow 5.7 mV, fast 0.09 mV against 0.5 mV. Listed.
+     - Each drawn well has its diode, the kit's isolation-box junction with the well's area
+       and perimeter, in the schematic and in the core's own extracted netlist. A replica
+       well mirrored into vbot and VREF compensates them (finding 14 below).
+     - well_leakage row (core_tc, output at code 16 and 70 C with and without the diodes) on
+       the extracted core, met at every corner.
    * - 2
      - serious
      - Start-up time depends on the trim code, because off trim units couple the supply ramp
        onto VREF.
      - core_startup runs codes 0, 16 and 31 and reports the slowest.
-     - core_startup run at tt (slowest code 31), fast (code 0) and slow (not settled).
+     - core_startup at tt, slow and fast on the extracted core (code 0 is slowest at tt
+       and fast, code 31 at slow).
 
 Findings of the review of the first circuit and of the revised core
 --------------------------------------------------------------------

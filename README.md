@@ -19,54 +19,80 @@ generator, then the buffer, and raises READY after a count set on pins.
           clk  rst_n  enable  wake_cycles[5:0]  ──▶ ready
 ```
 
-The core sets VREF from the threshold difference of two pMOS geometries. A narrow, short
-device (M8) feeds two stacked wide, long output devices (M5A and M5B) at zero gate-source
-voltage, so the output is twice a threshold step. The step comes from the narrow-channel and
-short-channel threshold loss of sg13_hv_pmos, because the kit offers a single oxide for this
-supply. Five binary-weighted units beside M5B trim the temperature coefficient.
+The core sets VREF from the threshold difference of two pMOS widths. Narrow fingers
+(M8, 0.175 um by 1 um) feed two stacked output devices of wide fingers (M5A and M5B, 10 um by
+1 um) at zero gate-source voltage, so the output is twice a threshold step. The step comes from
+the narrow-channel threshold loss of sg13_hv_pmos, because the kit offers a single oxide for
+this supply. Five binary-weighted units beside M5B trim the temperature coefficient, a
+replica well cancels the leakage of the output wells, and companions of the trim units cancel
+the off units' gate-induced drain leakage.
+
+The core is drawn in Magic from the kit's device generators (`layout/elkora_core.tcl`).
+`make layout` writes its GDS and its own extracted netlist, one merged instance a device with
+the drawn wells' diodes, under `build/layout/`.
+
+![core layout](doc/layout.png)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by
-`signoff sim signoff/elkora.toml BENCH --corner CORNER` on the bench named in the row. The
-corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C,
-bcs passives). A row's own supply or temperature, where it has one, replaces the corner's.
-Open rows are listed with their reasons in `signoff/pending`.
+The figures come from the last whole run of `.ci/run` in a clean clone, which runs
+`signoff run` on `signoff/elkora.toml` (every row of the whole circuit) and on
+`signoff/elkora_core.toml` (the drawn core alone). In both, the core is simulated from its own
+extracted netlist, and the bias generator, buffer and level shifters from their schematics;
+signoff's own table of the first run names the whole run as schematic, although its netlists
+folder holds the core's extracted netlist. So every core figure (core_tc, core_ls,
+core_startup) is extracted, and the figures of the whole circuit (wake, supply, noise) carry
+the extracted core with the other blocks as schematics. bias_start, buffer_pm and levelshift
+are schematic. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, wcs passives) and fast
+(ff, 3.3 V, 70 C, bcs passives); a row's own supply or temperature, where it has one, replaces
+the corner's. One bench at one corner is rerun with
+`signoff sim signoff/elkora.toml BENCH --corner CORNER` (add `--schematic` for the core's
+schematic). Open rows are listed with their reasons in `signoff/pending`.
 
 | row | bench | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tc_trimmed | core_tc | at most 150 ppm/C | 47.0 (code 11) | 296 (code 29) | 65.1 (code 31) | open at slow |
-| tc_mismatch | core_tc, 20 samples | at most 300 ppm/C | 51.2 worst | | | met |
-| line_sensitivity | core_ls | at most 0.5 %/V | 1.48 | 1.10 | 1.43 | open |
-| idd_power_down | supply, 3.3 V | at most 2 nA | 0.112 | | | met |
+| tc_trimmed (both configurations) | core_tc | at most 150 ppm/C | 26.7 (code 9) | 99.3 (code 27) | 12.5 (code 5) | met |
+| tc_mismatch | core_tc, 20 samples | at most 300 ppm/C | 29.5 worst | | | met |
+| line_sensitivity | core_ls | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
+| idd_power_down | supply, 3.3 V | at most 2 nA | 0.263 | | | met |
 | idd_active | supply, 3.3 V | at most 4 uA | 2.85 | | | met |
-| wake_settling | wake | at most 1 mV | 0.120 | 0.100 | 0.129 | met |
+| wake_settling | wake | at most 1 mV | 0.305 | 0.277 | 0.141 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | at least 55 deg | 70.4 | 72.0 | 68.9 | met |
-| core_startup | core_startup | at most 0.5 s | 0.069 | over 2.5 | 0.0013 | open at slow |
-| wake_ready | wake | at least 0 us | 18.5 | 14.0 | 19.4 | met |
-| function_typical | wake, code 16 | 180 to 220 mV | 186.9 | | | met |
-| bias_startup | bias_start | at most 5 us | 2.62 | 2.78 | 2.43 | met |
+| core_startup | core_startup | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
+| wake_ready | wake | at least 0 us | 18.2 | 15.9 | 19.4 | met |
+| function_typical | wake, code 16 | 180 to 220 mV | 193.8 | | | met |
+| bias_startup | bias_start | at most 5 us | 2.53 | 2.68 | 2.34 | met |
 | model_agreement | model | at most 1 mV | | | | not built |
 | sequencer_bench | seq_bench | 0 failures | | | | not built |
 | sequencer_routing | seq_flow | 0 violations | | | | not built |
 | sequencer_setup_slack | seq_flow | at least 0 ns | | | | not built |
 | sequencer_hold_slack | seq_flow | at least 0 ns | | | | not built |
-| idd_power_down_hot (stretch) | supply | at most 20 nA | | | 19.96 | met |
-| noise (stretch) | noise | at most 60 uV | 61.8 | 60.1 | 61.5 | missed |
+| idd_power_down_hot (stretch) | supply | at most 20 nA | | | 17.5 | met |
+| noise (stretch) | noise | at most 60 uV | 58.3 | 69.9 | 61.1 | missed at slow and fast |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
-| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | at most 2 nA | 1.45 | | | met |
-| solver_options (own) | core_tc | at most 0.1 mV | 0.009 | 0.74 | 0.0001 | open at slow |
-| well_leakage (own) | core_tc | at most 0.5 mV | 0.75 | 5.7 | 0.09 | open at tt and slow |
+| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | at most 2 nA | 0.919 | | | met |
+| solver_options (own) | core_tc | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
+| well_leakage (own) | core_tc | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
+| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | at most 5 us | 1.58 | 1.43 | 1.51 | met |
 
-A blank cell is a corner at which the row is not judged. Other figures the benches print:
+A blank cell is a corner at which the row is not judged. The drawn core (`signoff/elkora_core.toml`)
+passes DRC with no error in the kit's deck, and its own netlist matches the schematic in the
+pex check; its LVS item is open, because the check refuses the schematic's n-well diodes (a
+fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 
 | figure | bench | tt | slow | fast |
 |---|---|---|---|---|
-| VREF at the best code (mV) | core_tc | 194.3 | 73.5 | 281.0 |
-| buffered output at code 16 (mV) | wake | 186.9 | 82.5 | 300.5 |
-| enable kick on VREF (mV) | wake | 0.119 | 0.100 | 0.100 |
-| output settled after enable (us) | wake | 7.2 | 11.8 | 6.4 |
-| bias current (uA) | bias_start | 0.202 | 0.163 | 0.276 |
+| VREF at the best code (mV), extracted core | core_tc | 198.9 | 165.1 | 222.6 |
+| TC at code 16, untrimmed (ppm/C), extracted core | core_tc | 87.1 | 144.7 | 123.6 |
+| buffered output at code 16 (mV) | wake | 193.8 | 172.4 | 213.7 |
+| enable kick on VREF (mV) | wake | 0.298 | 0.277 | 0.080 |
+| output settled after enable (us) | wake | 7.5 | 9.8 | 6.4 |
+| bias current (uA) | bias_start | 0.201 | 0.163 | 0.276 |
+
+The core's schematic and its extracted netlist agree within 1.3 ppm/C on tc_trimmed and within
+0.1 mV on VREF at the three corners (`signoff sim` with and without `--schematic`); the extracted core starts more slowly, because its wiring
+and drawn junctions add capacitance (design notes, Core layout). The runs at the crossing
+corners outside CI are in `doc/crossings.rst` (`make crossings`).
 
 ## Use
 
@@ -88,27 +114,30 @@ level shifters settle disabled.
 
 ## Build and check
 
-The project needs ngspice 45, Yosys with read_slang, GNU make, Python 3 with pytest, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off. Today the verdict is SIGNOFF OPEN, because
-the rows in `signoff/pending` are not met or not built.
+The project needs ngspice 45, Yosys with read_slang, Magic, GNU make, Python 3 with pytest
+and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Today the
+verdict of both configurations is SIGNOFF OPEN, because the rows in `signoff/pending` are not
+met or not built.
 
 The main job, the whole circuit waking at the typical corner with the sequencer's cells as
 transistors:
 
     make wake
 
-The tests, the unit tests of the measurements followed by the whole sign-off, as CI runs them:
+The tests, the unit tests of the measurements followed by the whole sign-off of every
+configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone took about 10 minutes on 8 cores (570 s, of
-which `make test` took 559 s and the sign-off's spec check 554 s; earlier runs of the same
-benches on the same machine took 349 s and 494 s); it ended SIGNOFF OPEN, with 10 of the 20
-spec items passed, the planted fault caught, and the rest listed in `signoff/pending`.
+CI_TIME_LINE
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
-to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
+to `build/`. `make layout` draws the core and writes its GDS and own extracted netlist,
+`make layout-plot` redraws `doc/layout.png`, and `make layout-rules` measures the latch-up tie
+distance and the wide-line metal spaces on the GDS. `.ci/run` installs what the checks use and
+then runs `make test`. The klayout module comes from PyPI into CI's own environment, and
+`PYTHON_EXE` names the Python that has it.
 
 | folder | contents |
 |---|---|
@@ -118,4 +147,5 @@ to `build/`. `.ci/run` installs what the checks use and then runs `make test`.
 | elkora/ | measurements read from bench records |
 | signoff/ | locked limits, configuration, open items |
 | tests/ | unit tests, their cases, planted faults |
-| doc/ | design notes and the review table |
+| layout/ | the core's Magic script, its extraction and netlist writer, the layout plot and rule scripts |
+| doc/ | design notes, the review table, the crossing runs and the layout picture |
