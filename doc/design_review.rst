@@ -143,18 +143,18 @@ Findings of the review of the first circuit and of the revised core
      - M8 of 0.175 um by 1 um fingers against M5 fingers of 10 um by 1 um, two stacked
        output devices, looked up at the core's densities with many-finger instances (the
        table of candidates is in the design notes).
-     - device_step at tt, slow and fast: stacked step 203.6, 174.2 and 227.0 mV. core_tc:
-       tc_trimmed 23.8, 85.9 and 7.0 ppm/C, VREF at the best code 200.2, 167.0 and 223.2 mV
-       (``signoff sim``, schematic). The extracted core's figures are in the README.
+     - device_step at tt, slow and fast: stacked step 203.6, 174.2 and 227.0 mV
+       (``signoff sim``). core_tc on the extracted core: tc_trimmed 26.7, 99.3 and 12.5
+       ppm/C, VREF at the best code 198.9, 165.1 and 222.6 mV.
    * - 12
      - serious
      - The slow corner was starved: start-up over 2.5 s, and VREF moved by 0.74 mV when the
        solver's abstol and gmin were lowered.
-     - The core runs on 3.7 pA at ss, 0 C and 1.5 V. The solver's shift came from gmin on the
+     - The core runs on 4.97 pA at ss, 0 C and 1.5 V. The solver's shift came from gmin on the
        four junctions of every well diode, so gmin in the options is 1e-16. The start-up is
        set by the capacitance on VREF and vbot (see finding 16).
-     - core_startup 0.387 s at slow; solver_options 0.016 mV at slow (``signoff sim``,
-       schematic); core_ls at slow 0.042 %/V.
+     - solver_options 0.014 mV and core_ls 0.031 %/V at slow on the extracted core;
+       core_startup as in finding 16.
    * - 13
      - serious
      - The off trim units' leakage from their gates at vdda lands on vbot and set the line
@@ -162,8 +162,8 @@ Findings of the review of the first circuit and of the revised core
      - Long channels in M3 and M8, a trim span of 80 to 142 fingers, and a companion beside
        each unit (gate on the unit's pin, drain and source on vbot, well on VREG) at 6.5 % of
        its width, which pushes back the same kind of current.
-     - core_ls at every code: 0.049, 0.042 and 0.141 %/V at tt, slow and fast
-       (``signoff sim``, schematic).
+     - core_ls at every code on the extracted core: 0.045, 0.031 and 0.145 %/V at tt, slow
+       and fast.
    * - 14
      - serious
      - The n-well to substrate diodes were not compensated (0.75 mV at tt and 5.7 mV at slow
@@ -171,8 +171,8 @@ Findings of the review of the first circuit and of the revised core
      - A replica: a dummy well held below VREG by a diode-connected long pMOS, mirrored into
        vbot and VREF. A p+ junction in a higher well cannot balance the well diode, because
        it leaks about a hundredth as much per area.
-     - well_leakage: 0.068, 0.061 and 0.018 mV at tt, slow and fast (``signoff sim``,
-       schematic, drawn well sizes).
+     - well_leakage on the extracted core, with the drawn wells' diodes: 0.007, 0.010 and
+       0.020 mV at tt, slow and fast.
    * - 15
      - serious
      - The bias generator's start-up fired on the enable edge only and stayed off with enable
@@ -185,20 +185,24 @@ Findings of the review of the first circuit and of the revised core
      - blocker
      - The start-up budget counted only VREF and node A, and the current floors were not
        derived from it.
-     - The start-up sum is written beside the devices in the core's netlist. VREF and vbot
-       settle as one pole, (2 C_VREF + C_vbot) n VT / I7, so the trim span was cut, C_VREF
-       is the devices' own, and small cmims from vdda lift VREG and VREF on the ramp. The
-       plan's current floors (4.5 pA and 3 pA) are not met: the core runs on 2.19 pA and
-       1.27 pA, because at a fixed output more current needs more M5 capacitance.
-     - core_startup at codes 0, 16 and 31: 0.387 s at slow, 0.0126 s at tt, 0.0013 s at
-       fast (``signoff sim``, schematic).
+     - The start-up sum is written beside the devices in the core's netlist: 0.60 s at
+       code 0 and 0.52 s at code 31 by the plan's formula (0.83 s and 0.75 s extracted),
+       over the plan's 0.4 s. VREF and vbot settle as one pole, (2 C_VREF + C_vbot) n VT /
+       I7, so the trim span was cut, C_VREF is the devices' own, and small cmims from vdda
+       lift VREG and VREF on the ramp. The plan's floor of 4.5 pA for I7 is not met (2.20
+       pA), because at a fixed output more current needs more M5 capacitance; I3 - I8 is
+       2.50 pA.
+     - core_startup at codes 0, 16 and 31: 0.446 s at slow on the schematic, and 0.837 s
+       at slow, 0.025 s at tt and 0.0016 s at fast on the extracted core (missed at slow,
+       listed).
    * - 17
      - serious
      - Three stacked output devices would sit in subthreshold triode and give about 145 mV.
      - Two stacked devices. The lower one keeps 85.6 mV at slow, a little under the 3 VT at
        70 C asked for, and the trim takes up its triode term.
      - device_step prints the lower device's smallest VSD (stack_low_vsd_min_mv): 95.9,
-       85.6 and 105.9 mV at tt, slow and fast. function_typical 195.7 mV at tt (wake).
+       85.6 and 105.9 mV at tt, slow and fast. function_typical 193.8 mV at tt (wake, with
+       the extracted core).
    * - 18
      - serious
      - The kit's PSP model adds 1 fS from drain to source in every instance, and an extracted

@@ -1,13 +1,15 @@
 .subckt elkora_core vdda vss vref trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 wells=1
 
-* start-up sum at ss, 0 C, 1.5 V: C (dV + 3.2 VT) over the node's own feed
-*   vreg    1.43 pF, rides up on the ramp through the m3 and m8 capacitance and settles from above
-*   vcas8   0.47 pF, rides up with vreg and settles from above on i8 (2.46 pA)
-*   nodea   0.14 pF to 0.36 V on i8: 0.03 s
-*   vref    code 0: 1.37 pF to 0.19 V on i7 (2.19 pA): 0.16 s; code 31: 1.25 pF to 0.17 V: 0.14 s
-*   vbot    code 0: 4.57 pF to 0.09 V on i7: 0.35 s; code 31: 3.29 pF to 0.07 V: 0.22 s
-*   sum 0.54 s at code 0 and 0.39 s at code 31; vref and vbot charge together from i7, so the
-*   core_startup bench settles sooner (0.30 s at slow)
+* start-up sum at ss, 0 C, 1.5 V: C (dV + 3.2 VT) over the node's own feed, i8 2.47 pA, i7 2.20 pA,
+* i3 - i8 2.50 pA; capacitance of this netlist, with the extracted core's in brackets
+*   vreg    4.28 pF (7.79), lifted to its final value on the ramp by ckick: 0.13 s (0.23 s)
+*   vcas8   0.57 pF (1.82), rides up with vreg: 0.02 s (0.06 s)
+*   nodea   0.44 pF (0.66) to 0.36 V on i8: 0.08 s (0.12 s)
+*   vref    code 0: 1.66 pF (1.97) to 0.18 V on i7: 0.20 s (0.23 s); code 31: lifted by ckr: 0.05 s (0.06 s)
+*   vbot    code 0: 4.97 pF (5.44), lifted by the off units' gates: 0.17 s (0.19 s);
+*           code 31: 3.68 pF (4.15) to 0.07 V on i7: 0.24 s (0.28 s)
+*   sum 0.60 s at code 0 and 0.52 s at code 31 (0.83 s and 0.75 s extracted); vref and vbot charge
+*   together from i7, and the core_startup bench gives 0.45 s at slow on this netlist and 0.84 s extracted
 
 * pre-regulator
 * m8's finger, twice the fingers: i3 tracks i8 at every corner and half of it feeds the diodes

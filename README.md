@@ -49,33 +49,35 @@ the corner's. One bench at one corner is rerun with
 `signoff sim signoff/elkora.toml BENCH --corner CORNER` (add `--schematic` for the core's
 schematic). Open rows are listed with their reasons in `signoff/pending`.
 
-| row | bench | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|---|
-| tc_trimmed (both configurations) | core_tc | at most 150 ppm/C | 26.7 (code 9) | 99.3 (code 27) | 12.5 (code 5) | met |
-| tc_mismatch | core_tc, 20 samples | at most 300 ppm/C | 29.5 worst | | | met |
-| line_sensitivity | core_ls | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
-| idd_power_down | supply, 3.3 V | at most 2 nA | 0.263 | | | met |
-| idd_active | supply, 3.3 V | at most 4 uA | 2.85 | | | met |
-| wake_settling | wake | at most 1 mV | 0.305 | 0.277 | 0.141 | met |
-| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | at least 55 deg | 70.4 | 72.0 | 68.9 | met |
-| core_startup | core_startup | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
-| wake_ready | wake | at least 0 us | 18.2 | 15.9 | 19.4 | met |
-| function_typical | wake, code 16 | 180 to 220 mV | 193.8 | | | met |
-| bias_startup | bias_start | at most 5 us | 2.53 | 2.68 | 2.34 | met |
-| model_agreement | model | at most 1 mV | | | | not built |
-| sequencer_bench | seq_bench | 0 failures | | | | not built |
-| sequencer_routing | seq_flow | 0 violations | | | | not built |
-| sequencer_setup_slack | seq_flow | at least 0 ns | | | | not built |
-| sequencer_hold_slack | seq_flow | at least 0 ns | | | | not built |
-| idd_power_down_hot (stretch) | supply | at most 20 nA | | | 17.5 | met |
-| noise (stretch) | noise | at most 60 uV | 58.3 | 69.9 | 61.1 | missed at slow and fast |
-| levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
-| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | at most 2 nA | 0.919 | | | met |
-| solver_options (own) | core_tc | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
-| well_leakage (own) | core_tc | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
-| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | at most 5 us | 1.58 | 1.43 | 1.51 | met |
+| row | bench | netlist | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|---|---|
+| tc_trimmed (both configurations) | core_tc | extracted | at most 150 ppm/C | 26.7 (code 9) | 99.3 (code 27) | 12.5 (code 5) | met |
+| tc_mismatch | core_tc, 20 samples | extracted | at most 300 ppm/C | 29.5 worst | | | met |
+| line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
+| idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.263 | | | met |
+| idd_active | supply, 3.3 V | whole | at most 4 uA | 2.85 | | | met |
+| wake_settling | wake | whole | at most 1 mV | 0.305 | 0.277 | 0.141 | met |
+| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 70.4 | 72.0 | 68.9 | met |
+| core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
+| wake_ready | wake | whole | at least 0 us | 18.2 | 15.9 | 19.4 | met |
+| function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
+| bias_startup | bias_start | schematic | at most 5 us | 2.53 | 2.68 | 2.34 | met |
+| model_agreement | model |  | at most 1 mV | | | | not built |
+| sequencer_bench | seq_bench |  | 0 failures | | | | not built |
+| sequencer_routing | seq_flow |  | 0 violations | | | | not built |
+| sequencer_setup_slack | seq_flow |  | at least 0 ns | | | | not built |
+| sequencer_hold_slack | seq_flow |  | at least 0 ns | | | | not built |
+| idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.5 | met |
+| noise (stretch) | noise | whole | at most 60 uV | 58.3 | 69.9 | 61.1 | missed at slow and fast |
+| levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
+| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.919 | | | met |
+| solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
+| well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
+| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.58 | 1.43 | 1.51 | met |
 
-A blank cell is a corner at which the row is not judged. The drawn core (`signoff/elkora_core.toml`)
+In the netlist column, extracted is the core's own extracted netlist, whole is the whole circuit
+with the extracted core and the other blocks as schematics, and schematic is a block's
+schematic. A blank cell is a corner at which the row is not judged. The drawn core (`signoff/elkora_core.toml`)
 passes DRC with no error in the kit's deck, and its own netlist matches the schematic in the
 pex check; its LVS item is open, because the check refuses the schematic's n-well diodes (a
 fault of the tool, listed in `signoff/pending`). Other figures of the same run:
@@ -130,7 +132,11 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-CI_TIME_LINE
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 12 minutes
+on 8 cores (736 s, of which `make test` took 727 s), while one other simulation job shared the
+machine. Both configurations ended SIGNOFF OPEN, with the open items listed in
+`signoff/pending`, and both planted faults that can be caught (the buffer's halved Miller
+capacitor and the packed gate buses of the core) were caught.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
 to `build/`. `make layout` draws the core and writes its GDS and own extracted netlist,
