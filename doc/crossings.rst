@@ -114,11 +114,7 @@ Corners
 Results
 -------
 
-Of 88 judged figures, 3 missed their limit or were not produced:
-
-- supply at tt (tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u): idd_no_vddd_na 4.402, limit at most 2 nA
-- supply at slow_cold (ss, 1.5 V, 0 C, vddd 1.08 V): run ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.005e-06, timestep = 2.5e-20: trouble with node "vsup#branch", tran simulation(s) aborted
-- wake at sf_cold_high (sf, 3.3 V, 0 C, vddd 1.08 V): run ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.25016e-05, timestep = 2.5e-20: trouble with node "xtop.xseq.1", tran simulation(s) aborted and 1 more
+All 88 judged figures met their limits.
 
 .. list-table::
    :header-rows: 1
@@ -135,105 +131,105 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - best_code
-     - 25
+     - 26
      -
      - printed
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - solver_shift_mv
-     - 0.01678
+     - 0.01578
      - at most 0.1 mV
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - tc_best_ppm
-     - 85.31
+     - 96.49
      - at most 150 ppm/C
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - vref_mv
-     - 167.6
+     - 165.6
      -
      - printed
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - well_shift_mv
-     - 0.07381
+     - 0.01261
      - at most 0.5 mV
      - pass
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - best_code
+     - 5
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - solver_shift_mv
+     - 5.302e-06
+     - at most 0.1 mV
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - tc_best_ppm
+     - 13.69
+     - at most 150 ppm/C
+     - pass
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - vref_mv
+     - 222.6
+     -
+     - printed
+   * - fast_hot_low
+     - ff, 1.5 V, 70 C, vddd 1.32 V
+     - core_tc
+     - well_shift_mv
+     - 0.01985
+     - at most 0.5 mV
+     - pass
+   * - sf_cold
+     - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - best_code
      - 6
      -
      - printed
-   * - fast_hot_low
-     - ff, 1.5 V, 70 C, vddd 1.32 V
-     - core_tc
-     - solver_shift_mv
-     - 5.931e-06
-     - at most 0.1 mV
-     - pass
-   * - fast_hot_low
-     - ff, 1.5 V, 70 C, vddd 1.32 V
-     - core_tc
-     - tc_best_ppm
-     - 9.829
-     - at most 150 ppm/C
-     - pass
-   * - fast_hot_low
-     - ff, 1.5 V, 70 C, vddd 1.32 V
-     - core_tc
-     - vref_mv
-     - 224.1
-     -
-     - printed
-   * - fast_hot_low
-     - ff, 1.5 V, 70 C, vddd 1.32 V
-     - core_tc
-     - well_shift_mv
-     - 0.01759
-     - at most 0.5 mV
-     - pass
-   * - sf_cold
-     - sf, 1.5 V, 0 C, vddd 1.08 V
-     - core_tc
-     - best_code
-     - 8
-     -
-     - printed
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - solver_shift_mv
-     - 0.00161
+     - 0.001789
      - at most 0.1 mV
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - tc_best_ppm
-     - 14.04
+     - 17.17
      - at most 150 ppm/C
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - vref_mv
-     - 212.1
+     - 211.6
      -
      - printed
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_tc
      - well_shift_mv
-     - 0.03495
+     - 0.03975
      - at most 0.5 mV
      - pass
    * - sf_hot
@@ -345,21 +341,21 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_ls
      - ls_pct_per_v
-     - 0.03483
+     - 0.02547
      - at most 0.5 %/V
      - pass
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_ls
      - ls_pct_per_v
-     - 0.07957
+     - 0.07677
      - at most 0.5 %/V
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_ls
      - ls_pct_per_v
-     - 0.3411
+     - 0.2316
      - at most 0.5 %/V
      - pass
    * - sf_hot
@@ -387,35 +383,35 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10u
      - core_startup
      - settle_s
-     - 0.01038
+     - 0.008516
      - at most 0.5 s
      - pass
    * - slow
      - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10u
      - core_startup
      - settle_s
-     - 0.3863
+     - 0.446
      - at most 0.5 s
      - pass
    * - fast
      - ff, 3.3 V, 70 C, vddd 1.32 V, bcs passives, ramp 10u
      - core_startup
      - settle_s
-     - 0.0003794
+     - 0.0003326
      - at most 0.5 s
      - pass
    * - tt
      - tt, 1.8 V, 27 C, vddd 1.2 V, ramp 10m
      - core_startup
      - settle_s
-     - 0.0232
+     - 0.02015
      - at most 0.5 s
      - pass
    * - slow
      - ss, 1.5 V, 0 C, vddd 1.08 V, wcs passives, ramp 10m
      - core_startup
      - settle_s
-     - 0.3909
+     - 0.4481
      - at most 0.5 s
      - pass
    * - fast
@@ -429,21 +425,21 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - core_startup
      - settle_s
-     - 0.4162
+     - 0.4687
      - at most 0.5 s
      - pass
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - core_startup
      - settle_s
-     - 0.001268
+     - 0.001203
      - at most 0.5 s
      - pass
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - core_startup
      - settle_s
-     - 0.04458
+     - 0.04555
      - at most 0.5 s
      - pass
    * - sf_hot
@@ -828,14 +824,14 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
      - supply
      - idd_no_vddd_na
-     - 0.7989
+     - 0.4484
      - at most 2 nA
      - pass
    * - tt
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10m
      - supply
      - idd_pd_na
-     - 0.2006
+     - 0.2631
      - at most 2 nA
      - pass
    * - tt
@@ -849,42 +845,56 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
      - supply
      - idd_no_vddd_na
-     - 4.402
+     - 0.5743
      - at most 2 nA
-     - miss
+     - pass
    * - tt
      - tt, 3.3 V, 27 C, vddd 1.2 V, ramp 10u
      - supply
      - idd_pd_na
-     - 0.2006
+     - 0.2631
      - at most 2 nA
      - pass
    * - slow_cold
      - ss, 1.5 V, 0 C, vddd 1.08 V
      - supply
-     - run
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.005e-06, timestep = 2.5e-20: trouble with node "vsup#branch", tran simulation(s) aborted
+     - idd_active_ua
+     - 2.369
      -
-     - miss
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_no_vddd_na
+     - 0.0652
+     -
+     - printed
+   * - slow_cold
+     - ss, 1.5 V, 0 C, vddd 1.08 V
+     - supply
+     - idd_pd_na
+     - 0.005073
+     -
+     - printed
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
      - idd_active_ua
-     - 2.918
+     - 2.922
      -
      - printed
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
      - idd_no_vddd_na
-     - 11.52
+     - 15.25
      -
      - printed
    * - fast_hot_low
      - ff, 1.5 V, 70 C, vddd 1.32 V
      - supply
      - idd_pd_na
-     - 11.52
+     - 15.25
      -
      - printed
    * - sf_cold
@@ -898,14 +908,14 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_no_vddd_na
-     - 0.08206
+     - 0.09105
      -
      - printed
    * - sf_cold
      - sf, 1.5 V, 0 C, vddd 1.08 V
      - supply
      - idd_pd_na
-     - 0.03729
+     - 0.04955
      -
      - printed
    * - sf_hot
@@ -975,34 +985,55 @@ Of 88 judged figures, 3 missed their limit or were not produced:
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - ready_margin_us
-     - 17.31
+     - 17.27
      - at least 0 us
      - pass
    * - slow_cold_high
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - settle_error_mv
-     - 0.4432
+     - 0.44
      - at most 1 mV
      - pass
    * - slow_cold_high
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - vout_mv
-     - 174.1
+     - 172.4
      -
      - printed
    * - slow_cold_high
      - ss, 3.3 V, 0 C, vddd 1.08 V
      - wake
      - vref_kick_mv
-     - 0.443
+     - 0.4398
      -
      - printed
    * - sf_cold_high
      - sf, 3.3 V, 0 C, vddd 1.08 V
      - wake
-     - run
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.25016e-05, timestep = 2.5e-20: trouble with node "xtop.xseq.1", tran simulation(s) aborted and 1 more
+     - ready_margin_us
+     - 18.76
+     - at least 0 us
+     - pass
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - settle_error_mv
+     - 0.4502
+     - at most 1 mV
+     - pass
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vout_mv
+     - 205.4
      -
-     - miss
+     - printed
+   * - sf_cold_high
+     - sf, 3.3 V, 0 C, vddd 1.08 V
+     - wake
+     - vref_kick_mv
+     - 0.4479
+     -
+     - printed

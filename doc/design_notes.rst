@@ -220,6 +220,13 @@ Bias generator stays off when vdda ramps with enable high
    (ss, 0 C, 3.3 V). Ten fixed-seed mismatch samples at ss and 0 C gave at most 1.53 us at
    1.5 V and 2.47 us at 3.3 V.
 
+A dead bias loop read as started
+   bias_start took the start time to 5 % of the current at the end of each enable. With the
+   supply at 0.2 V the loop never started, its current settled at 4e-14 A, and start_us read
+   2.02 us as met (hand run of the crossing script). The measurement now fails when an
+   enable ends below 1 nA, a hundredth of the smallest corner's bias current, and a unit
+   test holds a dead enable in either place.
+
 Phase margin without a feedback pin
    The buffer's feedback wire is inside the block, so buffer_pm cannot break the loop at a
    pin. It takes the closed-loop response H of the follower and forms the loop gain as

@@ -60,16 +60,18 @@ Findings of the architecture review
      - Long cross-coupled pMOS, narrow pull-downs.
      - levelshift_flip row (levelshift at 1.5 V and 3.3 V at every corner): at slow, 0 C,
        vdda 3.3 V and vddd 1.08 V it flips in 4.0 ns, and the worst is 8.98 ns at slow and
-       1.5 V. The wake bench at that crossing and the sf corner are not run (listed as
-       crossing_runs).
+       1.5 V. At ss and sf, 0 C, vdda 3.3 V and vddd 1.08 V the wake bench settles within
+       0.44 and 0.45 mV with READY 17.3 and 18.8 us to spare (``make crossings``,
+       doc/crossings.rst, schematic).
    * - 6
      - serious
      - A PTAT pre-regulator output is highest when hot and can leave M3 without headroom at
        1.5 V.
      - The diode stack sets VREG near 1.04 V at tt. At ff, 70 C and 1.5 V it reaches
        1.238 V, 38 mV above the plan's bound, which leaves M3 0.26 V, still about 9 VT.
-     - Hand operating points at ff, 70 C, 1.5 V (design notes); the crossing runs
-       (doc/crossings.rst).
+     - Hand operating points at ff, 70 C, 1.5 V. The crossing runs at ff, 70 C, 1.5 V
+       (``make crossings``, schematic) meet tc_trimmed, line_sensitivity and core_startup
+       there (doc/crossings.rst).
    * - 7
      - minor
      - Power-down waited for a clock edge.

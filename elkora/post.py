@@ -89,6 +89,11 @@ def _ramp_start(path, enabled):
     return measure.settle_time(time, current, final, band, start=up)
 
 
+# A dead loop settles too, on its leakage, so a current below this counts as no start. It is a
+# hundredth of the smallest corner's bias current (0.16 uA at slow).
+STARTED_CURRENT = 1e-9
+
+
 def bias_start(folder):
     columns = measure.read_columns(os.path.join(folder, "bias_start.dat"), ["v(en)", "i(vibias)"])
     time, enable, current = columns["time"], columns["v(en)"], columns["i(vibias)"]
@@ -118,6 +123,9 @@ def bias_start(folder):
         if len(window) < 3:
             raise measure.MeasureError(f"enable {index + 1} holds {len(window)} points")
         finals[index] = measure.value_at(time, current, end)
+        if abs(finals[index]) < STARTED_CURRENT:
+            raise measure.MeasureError(
+                f"enable {index + 1} ends at {finals[index]:.3g} A: the bias generator did not start")
         band = abs(finals[index]) * 0.05
         starts[index] = measure.settle_time(*zip(*window), finals[index], band) + window[0][0] - rise
     index = measure.worst(starts)

@@ -14,7 +14,7 @@
 * pre-regulator
 * m8's finger, twice the fingers: i3 tracks i8 at every corner and half of it feeds the diodes
 XM3 vreg vdda vdda vdda sg13_hv_pmos w=2800u l=1u ng=16000
-* long diodes: vreg 0.9 V cold, under 1.2 V hot at 1.5 V
+* long diodes: vreg 0.95 V cold, 1.24 V hot at ff and 1.5 V, which leaves m3 about 9 vt
 XMD1 vd1 vd1 vreg vreg sg13_hv_pmos w=1u l=20u ng=1
 * as md1
 XMD2 vss vss vd1 vd1 sg13_hv_pmos w=1u l=20u ng=1

@@ -129,6 +129,24 @@ def test_bias_start_takes_the_slower_enable(tmp_path, taus, worst):
     assert figures["start_us"] == pytest.approx(math.log(20), rel=2e-2)
 
 
+@pytest.mark.parametrize("dead", [0, 1])
+def test_bias_start_fails_when_an_enable_does_not_start(tmp_path, dead):
+    start_records(tmp_path)
+    path = tmp_path / "bias_start.dat"
+    lines = path.read_text().splitlines()
+    edges = [(2e-6, 12e-6), (22e-6, 32e-6)]
+    rise, fall = edges[dead]
+    rows = []
+    for line in lines[1:]:
+        t, enable, current = (float(word) for word in line.split())
+        if rise <= t < fall:
+            current = 4e-14 * (1 - math.exp(-(t - rise) / 0.3e-6))
+        rows.append((t, enable, current))
+    write(path, ["time", "v(en)", "i(vibias)"], rows)
+    with pytest.raises(ValueError, match="did not start"):
+        post.bias_start(str(tmp_path))
+
+
 def test_bias_start_needs_two_enables(tmp_path):
     start_records(tmp_path)
     rows = [(index * 1e-7, 1.8 if index > 10 else 0.0, 1e-7) for index in range(100)]
