@@ -9,7 +9,7 @@ Core
 ----
 
 Threshold step from channel length alone is too small
-   The plan expected an L = 1 um device about 0.2 V above an L = 2 um device. A single-device
+   The architecture expected an L = 1 um device about 0.2 V above an L = 2 um device. A single-device
    look-up (hand run, tt, VSD = 0.5 V, 10 pA per square) gave VSG of 0.343 V and 0.356 V at
    0 C, a step of 13 mV. Between L = 0.45 um and L = 10 um the step is 56 mV at 0 C and
    45 mV at 70 C. The cause is that sg13_hv_pmos has a weak halo: its threshold is nearly flat
@@ -23,7 +23,7 @@ Threshold step from channel length alone is too small
 One output transistor cannot reach 180 mV at zero slope
    With one M5 the zero-slope output was 140 mV (hand run, M8 of 20 narrow short fingers,
    M5 of 10 um by 10 um, tt). The function_typical row needs 180 to 220 mV at code 16. The
-   fix is the plan's fallback. Two output transistors are stacked (M5A from VREF to vbot,
+   fix is the architecture's fallback. Two output transistors are stacked (M5A from VREF to vbot,
    M5B from vbot to ground), each a threshold step, and the trim units sit beside M5B with
    their drains at ground. With 1 um fingers the zero-slope output was 146 mV. With 2 um
    fingers it is about 190 mV, which is the chosen size.
@@ -68,7 +68,7 @@ Threshold step from a short finger follows the corners
    M5A, M5B and the trim units use 10 um by 1 um fingers. ``bench/device_step.sp`` now
    holds the chosen pair and the stacked pair at the core's own sizes, and prints the
    0.175 um row above at slow, tt and fast (``signoff sim`` device_step). The lower device
-   of the stack keeps 85.6 mV at slow, just under the 3 VT at 70 C that the plan asks for.
+   of the stack keeps 85.6 mV at slow, just under the 3 VT at 70 C that the architecture asks for.
 
 Solver options moved the output at the slow corner
    With abstol and gmin at 1e-15, lowering both ten times moved VREF by 0.123 mV at slow
@@ -82,7 +82,7 @@ n-well leakage at 70 C at the slow corner
    With the core rebuilt, the output at 70 C moved 1.34 mV with against without the n-well
    diodes at slow (``signoff sim`` core_tc, well_shift_mv). The M5 and trim wells leak about
    14 pA at 70 C against an I7 of about 640 pA at ss and 70 C. A p+ junction in a higher
-   well, as the plan proposed, cannot balance it, because the kit's p+ to n-well junction
+   well, as the architecture proposed, cannot balance it, because the kit's p+ to n-well junction
    leaks about a hundredth of the n-well to substrate junction per area (hand run of
    dpantenna against isolbox, 70 C). The fix is a replica. A dummy well of 52 um by 40 um is
    held below VREG by a diode-connected long pMOS (MLD), and two mirrors of it (MLB, MLR)
@@ -141,7 +141,7 @@ Start-up at the slow corner
       at slow with 0.837 s.
 
    The VREF cmim couples a fast supply step onto VREF by about 8 % of the step, and the
-   core removes it with its own time constant (about 0.1 s at slow). The plan's floors of
+   core removes it with its own time constant (about 0.1 s at slow). The architecture's floors of
    4.5 pA for I7 and 3 pA for I3 - I8 at ss, 0 C and 1.5 V are not met: the core runs on
    2.19 pA and 1.27 pA there (hand operating point). Raising the current alone does not
    shorten the start-up at a fixed output, because the output fixes the current density in
@@ -345,7 +345,7 @@ Narrow fingers from Magic's generator
 Finger width rounded to the grid
    The generator rounds half the width to the 5 nm grid, so it draws a 0.175 um finger
    0.18 um wide, and extraction gives w=0.18u, 2.9 % off and outside the 1 % that LVS allows.
-   The helper draws the finger 0.17 um wide and adds a 5 nm strip of active along the upper
+   The row helper draws the finger 0.17 um wide and adds a 5 nm strip of active along the upper
    edge of the channel. The gate in the GDS is then 0.175 um and extraction gives w=0.175u.
 
 One extracted instance per finger

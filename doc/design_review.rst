@@ -2,7 +2,7 @@ Design review
 =============
 
 The tables hold each finding of the architecture's design review, each case of the second
-review of the plan, and each finding of the review of the first circuit and of the revised
+review of the architecture, and each finding of the review of the first circuit and of the revised
 core, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
 ``signoff sim signoff/elkora.toml BENCH --corner CORNER``, on the schematic where the row says
 so and otherwise on the core's own extracted netlist. "Not run" means that no simulation of
@@ -68,7 +68,7 @@ Findings of the architecture review
      - A PTAT pre-regulator output is highest when hot and can leave M3 without headroom at
        1.5 V.
      - The diode stack sets VREG near 1.04 V at tt. At ff, 70 C and 1.5 V it reaches
-       1.238 V, 38 mV above the plan's bound, which leaves M3 0.26 V, still about 9 VT.
+       1.238 V, 38 mV above the architecture's bound, which leaves M3 0.26 V, still about 9 VT.
      - Hand operating points at ff, 70 C, 1.5 V. The crossing runs at ff, 70 C, 1.5 V
        (``make crossings``, schematic) meet tc_trimmed, line_sensitivity and core_startup
        there (doc/crossings.rst).
@@ -88,7 +88,7 @@ Findings of the architecture review
      - minor
      - Off-state leakage at ff and 70 C may exceed the 20 nA stretch row.
      - None in the other blocks. The core draws 17.4 nA at ff, 70 C and 3.3 V (hand
-       operating point), above the plan's 12 nA, because M3 carries twice I8 for the
+       operating point), above the architecture's 12 nA, because M3 carries twice I8 for the
        start-up at slow.
      - supply at fast (idd_power_down_hot, stretch): figure in the README.
    * - 10
@@ -188,10 +188,10 @@ Findings of the review of the first circuit and of the revised core
      - The start-up budget counted only VREF and node A, and the current floors were not
        derived from it.
      - The start-up sum is written beside the devices in the core's netlist: 0.60 s at
-       code 0 and 0.52 s at code 31 by the plan's formula (0.83 s and 0.75 s extracted),
-       over the plan's 0.4 s. VREF and vbot settle as one pole, (2 C_VREF + C_vbot) n VT /
+       code 0 and 0.52 s at code 31 by the architecture's formula (0.83 s and 0.75 s extracted),
+       over the architecture's 0.4 s. VREF and vbot settle as one pole, (2 C_VREF + C_vbot) n VT /
        I7, so the trim span was cut, C_VREF is the devices' own, and small cmims from vdda
-       lift VREG and VREF on the ramp. The plan's floor of 4.5 pA for I7 is not met (2.20
+       lift VREG and VREF on the ramp. The architecture's floor of 4.5 pA for I7 is not met (2.20
        pA), because at a fixed output more current needs more M5 capacitance; I3 - I8 is
        2.50 pA.
      - core_startup at codes 0, 16 and 31: 0.446 s at slow on the schematic, and 0.837 s
