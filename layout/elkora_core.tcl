@@ -274,6 +274,13 @@ proc wire {layer x1 y1 x2 y2 {width 0.4}} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
+# metal4 between two metal3 columns at height y
+proc strap {y x1 x2} {
+    wire m4 $x1 $y $x2 $y
+    strips::via via3 $x1 $y
+    strips::via via3 $x2 $y
+}
+
 proc top_via {x y} {
     strips::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     strips::rect m6 [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
@@ -373,38 +380,28 @@ if {$x0 != [column $mlr $origin(mlr) left 0]} {
 }
 wire m3 $x0 [lindex $box(mlr) 3] $x0 [lindex $box(m5a) 1] 0.5
 wire m3 $x1 $bias_bottom $x1 [expr {$y - 0.2}] 0.5
-wire m4 $x0 $y $x1 $y
-strips::via via3 $x0 $y
-strips::via via3 $x1 $y
+strap $y $x0 $x1
 
 set y [expr {$bias_bottom + 1.7}]
 set x1 [column $m67 $origin(m67) left 1]
 set x2 [column $m8c $origin(m8c) right 0]
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 
 set y [expr {$bias_bottom + 3.7}]
 set x1 [column $m67 $origin(m67) right 0]
 set x2 [column $m4 $origin(m4) left 0]
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 
 set y [expr {$bias_bottom + 3.0}]
 set x1 [column $md2 $origin(md2) right 0]
 set x2 [column $md1 $origin(md1) left 0]
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 
 set y [expr {[lindex $box(m8c) 3] - 0.8}]
 set x1 [column $m8c $origin(m8c) left 0]
 set x2 [column $m8 $origin(m8) right 0]
 wire m3 $x2 [lindex $box(m8) 1] $x2 [expr {$y - 0.2}] 0.5
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 
 # gate buses carried from m5b through the companions and out to the trim pins
 set ends {}
@@ -450,15 +447,11 @@ strips::via via3 [column $mlb $origin(mlb) right 1] $y
 set y [expr {[lindex $box(m5a) 1] + 3.0}]
 set x1 [column $m5a $origin(m5a) right 0]
 set x2 [column $m5b $origin(m5b) left 0]
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 set y [expr {[lindex $box(mlb) 1] + 3.0}]
 set x2 [column $mlb $origin(mlb) right 0]
 wire m3 $x1 [lindex $box(m5a) 1] $x1 [expr {$y - 0.2}] 0.5
-wire m4 $x1 $y $x2 $y
-strips::via via3 $x1 $y
-strips::via via3 $x2 $y
+strap $y $x1 $x2
 
 # dummy well beside the line regulator, clear of the vreg trunk below it
 set leak_spine [expr {$spine + 1.5}]

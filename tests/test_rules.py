@@ -1,9 +1,10 @@
 import os
-import struct
 import subprocess
 import sys
 
 import pytest
+
+from gds_case import write_gds
 
 RULES = os.path.join(os.path.dirname(__file__), os.pardir, "layout", "rules.py")
 
@@ -15,39 +16,6 @@ METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
-
-
-def gds_real(value):
-    if value == 0:
-        return bytes(8)
-    exponent = 64
-    while value < 1 / 16:
-        value *= 16
-        exponent -= 1
-    while value >= 1:
-        value /= 16
-        exponent += 1
-    return bytes([exponent]) + int(value * 2**56).to_bytes(7, "big")
-
-
-def record(kind, data=b""):
-    return struct.pack(">HH", len(data) + 4, kind) + data
-
-
-def write_gds(path, boxes):
-    """boxes: (layer, datatype, x1, y1, x2, y2) in um, on a 1 nm grid."""
-    body = record(0x0002, struct.pack(">h", 600))
-    body += record(0x0102, bytes(24)) + record(0x0206, b"CASE")
-    body += record(0x0305, gds_real(1e-3) + gds_real(1e-9))
-    body += record(0x0502, bytes(24)) + record(0x0606, b"TOP\0")
-    for layer, datatype, x1, y1, x2, y2 in boxes:
-        points = [(x1, y1), (x2, y1), (x2, y2), (x1, y2), (x1, y1)]
-        xy = b"".join(struct.pack(">ii", round(x * 1000), round(y * 1000)) for x, y in points)
-        body += record(0x0800) + record(0x0D02, struct.pack(">h", layer))
-        body += record(0x0E02, struct.pack(">h", datatype)) + record(0x1003, xy) + record(0x1100)
-    body += record(0x0700) + record(0x0400)
-    path.write_bytes(body)
-    return path
 
 
 def run(path, *metals):
