@@ -132,8 +132,8 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 13 minutes
-on 8 cores (758 s, of which `make test` took 748 s). Both configurations ended SIGNOFF OPEN, with the open items listed in
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 12 minutes
+on 8 cores (698 s, of which `make test` took 690 s). Both configurations ended SIGNOFF OPEN, with the open items listed in
 `signoff/pending`, and both planted faults that can be caught (the buffer's halved Miller
 capacitor and the packed gate buses of the core) were caught.
 
