@@ -8,13 +8,18 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 YOSYS ?= yosys
 
-# power pins are added by yosys, then the ports are renamed to the macro's nets
+# power pins are added by yosys, then the ports are renamed to the macro's nets; the verilog
+# netlist for the logic bench is written from the same cells before that, from a saved copy,
+# because write_verilog sorts the design and would reorder the spice netlist
 SYNTH := read_slang rtl/elkora_seq.sv; \
 	synth -top elkora_seq -flatten; \
 	dfflibmap -liberty $(LIBERTY); \
 	abc -liberty $(LIBERTY); \
 	setundef -zero; \
 	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	design -save mapped; \
+	write_verilog -noattr build/elkora_seq.v; \
+	design -load mapped; \
 	splitnets -ports; \
 	opt_clean -purge; \
 	read_verilog -noblackbox build/sg13g2_stubs.v; \
@@ -30,7 +35,7 @@ SYNTH := read_slang rtl/elkora_seq.sv; \
 	check -assert; \
 	write_spice build/elkora_seq.sp
 
-.PHONY: all test wake crossings clean
+.PHONY: all test wake crossings seq-bench seq-flow model-records plots clean
 
 all: build/elkora_seq.sp
 
@@ -46,14 +51,18 @@ build/sg13g2_stubs.v: $(CELL_SPICE) | build
 		for (i = 3; i <= NF - 2; i++) printf " inout %s;", $$i; \
 		print " endmodule" }' $< > $@
 
-build/elkora_seq.sp: rtl/elkora_seq.sv build/sg13g2_stubs.v
+build/elkora_seq.sp build/elkora_seq.v &: rtl/elkora_seq.sv build/sg13g2_stubs.v
 	$(YOSYS) -q -l build/elkora_seq.log -p '$(SYNTH)'
+
+# the sequencer's self-checking bench in Icarus, on the RTL and on the gate netlist
+seq-bench: build/elkora_seq.sp build/elkora_seq.v
+	python3 -m elkora.seq_bench
 
 # unit tests, then the whole sign-off of every configuration; all of them run before the
 # result is taken, so one failure does not hide another
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: build/elkora_seq.sp layout
+test: build/elkora_seq.sp build/elkora_seq.v layout
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -64,6 +73,25 @@ wake: build/elkora_seq.sp
 # every block's benches at the crossing corners, outside CI, two runs at a time
 crossings: build/elkora_seq.sp
 	python3 -m elkora.crossings --out build/crossings --doc doc/crossings.rst --jobs 2
+
+# the sequencer through the kit's stock OpenROAD flow, with its routing and timing figures
+seq-flow:
+	python3 -m flow.seq_flow
+
+# the model at each corner and over the mismatch samples, written under doc/
+model-records: layout
+	python3 -m elkora.model records
+
+# the datasheet's curves, from the model's records and the last whole run's figures
+VALUES ?= build/signoff/elkora/spec/values.csv
+PLOT_PYTHON := build/plot-venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plot-venv
+	$(PLOT_PYTHON) -m pip install -q matplotlib numpy
+
+plots: build/elkora_seq.sp layout $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py $(VALUES)
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

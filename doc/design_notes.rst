@@ -277,6 +277,47 @@ Timestep too small at a clock edge
    record was cut to 40 us, with enable at 3.75 us, and the wake bench takes about
    4 minutes a corner.
 
+Sequencer
+---------
+
+The clear was released by enable at any time against clk
+   The sequencer's flops were cleared from rst_n and enable, and enable also released that
+   clear. Enable rises at any time against clk, so a release inside the flops' recovery or
+   removal window could leave some flops cleared and others counting (design review,
+   finding 19). The clear now drives only a two-flop reset synchroniser. Its second flop is
+   en_bias and clears the other flops, so dropping rst_n or enable still clears every output
+   without a clock, while the release follows a clock edge. The edge that sees enable is now
+   the second rising edge with rst_n and enable high (the third if they rose inside the first
+   flop's recovery or removal window), one cycle later than before, and en_buf and READY keep
+   their 2 and wake_cycles cycles from that edge. The wake bench moves by exactly 1 us and
+   keeps 0.305 mV and 18.2 us of READY margin at tt, 0.279 mV and 15.9 us at slow
+   (``signoff sim`` wake). The counter now counts up from zero, because a load of a
+   pin-dependent value on an asynchronous clear does not map onto the kit's flops.
+
+Icarus runs no timing check of the cells
+   ``python3 -m elkora.seq_bench`` runs the same bench on the RTL and on the synthesised
+   netlist with the kit's cell models (``-gspecify``). Icarus 13 warns that it runs none of the
+   cells' $setuphold, $recrem and $width checks, and every path delay in the kit's models is
+   zero, so the gate run is a functional one. The bench shows consistent outputs and a latency
+   within one edge when enable rises within 1 ns of an edge, at 13 offsets across the cycle.
+   Recovery and removal of the flops that the synchroniser clears are timed by the flow.
+   Icarus 13 also gives $isunknown of any concatenation as 1, so the bench tests the
+   reduction of the bits for an unknown value.
+
+The setup figure of the flow is the bound on the asynchronous inputs
+   ``python3 -m flow.seq_flow`` runs the kit's stock OpenROAD flow on ``rtl/elkora_seq.sv`` to
+   ``6_final.gds`` under ``build/seq_flow/``, then times the routed design with its extracted
+   parasitics once with the slow and once with the fast Liberty, with 5 % derates. It printed
+   0 violations, 9.18 ns of setup slack (slow) and 0.108 ns of hold slack (fast) in under a
+   minute on two cores. The setup figure comes from the 10 ns ``set_max_delay`` on rst_n and
+   enable into the synchroniser's clears, where OpenSTA still counts the 0.32 ns latency of
+   the reference pin despite ``-ignore_clock_latency``. The worst clocked setup slack is
+   798 ns, recovery 998.7 ns and removal 0.15 ns. The stock flow places its fillers after
+   detailed routing, where the router's count does not see them, so ``flow/fill.tcl`` places
+   them before it. The router skips the LEF58_ENCLOSURE via rules (DRT-0349), so the count
+   is the router's own and not a KLayout DRC of the GDS. OpenSTA leaves the arcs from a clear
+   to a flop's output untimed by default, so the assertion of the clear is not timed.
+
 Core layout
 -----------
 
@@ -433,3 +474,43 @@ Extracted core against the schematic
    ======  =========  ===========  =========  =======  ==========  ===========  ==========
 
    The solver shift is under 0.02 mV on both netlists at every corner.
+
+Model
+-----
+
+``elkora/model.py`` writes each stacked output device as a diode-connected subthreshold device
+carrying I7, in the form of the threshold-step reference (the pMOS-only picowatt reference,
+Sections 2.3 to 2.5):
+
+   VSG = step + slope T + m VT ln(T / T0) + n VT ln(W0 / W) - n VT ln(1 - exp(-VSG / VT))
+
+The step and slope stand for the threshold pair's difference with the constant part of the
+current ratio. W is the lower device's width with the trim units that the code turns on, so the
+trim acts through ln(W). The supply acts through the pre-regulator's gain dVREG/dVDDA and the
+second stage's dVREF/dVREG. The model bench fits these at the corner from six operating points
+of the core (codes 0 and 31 at 0, 35 and 70 C) and one supply sweep at code 16 and 27 C, picks
+its own best code, and sweeps the transistors at that code from 0 to 70 C in 5 C steps. The
+buffer's offset, unity-gain frequency, phase margin and slew rate come from the buffer's own
+operating point, loop gain and enable transient in the same run. The settling time follows
+from a slew phase and a two-pole decay, and the noise is the .noise density of the core and the
+buffer integrated over 0.1 to 10 Hz.
+
+A model linear in temperature misses the curvature
+   With step and slope alone, the model's output at the best code was 0.13 mV from the
+   transistors at tt and 0.55 mV at slow, and 0.68 mV at the worst code at slow (hand run of
+   the fit against a sweep of all 32 codes, extracted core, 1.8 V). The cause is the
+   specific current of the device, mu Cd VT^2 in the subthreshold law, whose power of T does
+   not cancel between the narrow M8 fingers and the wide M5 fingers. The fix is the term
+   m VT ln(T / T0), with its own exponent for each device (0.4 at tt, 1.9 and 2.9 at slow).
+   The model bench then gives vref_error_mv of 0.086, 0.195 and 0.513 at tt, slow and fast
+   (``signoff sim`` model). The fast corner runs at 3.3 V, and the same fit at 1.8 V is
+   0.12 mV from the transistors (hand run), so the gap grows with the supply.
+
+The buffer's enable transient overshoots
+   The model's settling time at tt is 2.73 us, and the buffer's own enable transient in the
+   same run settles within 1 mV in 4.73 us (model bench, tt, buffer_settle_us). The output
+   reaches 199 mV 1.0 us after enable, rises to about 440 mV at 2 us and is back within
+   1 mV at 4.7 us. The first stage and the Miller capacitor start from their power-down
+   levels, which a small-signal model with a slew limit does not hold. The wake rows are
+   judged on the transistors, where the output is settled long before 20 us, so the
+   overshoot stays and the model's settling time is given as an estimate.

@@ -217,8 +217,13 @@ Findings of the review of the first circuit and of the revised core
    * - 19
      - serious
      - The sequencer's clear is released by enable at any time against clk.
-     - Not built yet. The fix and its bench come with the sequencer's bench and flow.
-     - Not run (sequencer_bench and seq_flow are listed as not built).
+     - A two-flop reset synchroniser takes the clear from rst_n and enable. Its output is
+       en_bias and clears the other flops, so the clear still acts at once and its release
+       follows a clock edge. en_bias rises one cycle later than before.
+     - seq_bench on the RTL and the gate netlist, with enable rising at 13 offsets within a
+       cycle and rst_n released at 3: 0 failures (Icarus runs no timing check, design notes).
+       seq_flow at slow and fast with recovery and removal: hold_slack_ns 0.108, worst
+       removal 0.15 ns, worst recovery 998.7 ns. wake_ready 18.2 and 15.9 us at tt and slow.
    * - 20
      - serious
      - The narrow hv pMOS fingers lie at the edge of the kit's generators and rules.

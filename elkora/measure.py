@@ -137,3 +137,9 @@ def read_columns(path, names=None):
         if name not in columns:
             raise MeasureError(f"{path} has no column {name}")
     return columns
+
+
+def print_figures(figures):
+    """Figures as a bench prints them, one "name = value" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -210,8 +210,7 @@ def main(argv):
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -12,6 +12,24 @@ module elkora_seq (
     logic clear_n;
     assign clear_n = rst_n & enable;
 
+    // reset synchroniser
+    // The clear acts at once and its release waits for clk, so no flop leaves reset in its
+    // recovery window. The edge that sees enable is the one at which run rises, the second with
+    // rst_n and enable high (the third if they rose inside the first flop's window).
+    logic sync, run;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            sync <= 1'b0;
+            run  <= 1'b0;
+        end else begin
+            sync <= 1'b1;
+            run  <= sync;
+        end
+    end
+
+    assign en_bias = run;
+
     // ready count: 0 selects 25, counts below 3 are raised to 3 so ready never precedes en_buf
     logic [5:0] target;
     always_comb begin
@@ -23,28 +41,24 @@ module elkora_seq (
             target = wake_cycles;
     end
 
+    // buffer delay and ready count, from the edge that sees enable
     logic       buf_delay;
     logic [5:0] count;
 
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            en_bias   <= 1'b0;
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
             buf_delay <= 1'b0;
             en_buf    <= 1'b0;
             ready     <= 1'b0;
             count     <= 6'd0;
         end else begin
-            en_bias   <= enable;
             buf_delay <= en_bias;
             en_buf    <= buf_delay;
 
-            // load on the edge that sees enable, then count down to ready
-            if (!en_bias)
-                count <= target;
-            else if (count != 6'd0)
-                count <= count - 6'd1;
+            if (!ready)
+                count <= count + 6'd1;
 
-            if (en_bias && count == 6'd1)
+            if (count == target - 6'd1)
                 ready <= 1'b1;
         end
     end

@@ -1,0 +1,33 @@
+model_compare: the core over temperature at the code that the model picks
+.include header.spice
+.include cells.spice
+.include code.inc
+
+Vsup vdda 0 {vdd}
+Xcore vdda 0 vref tn4 tn3 tn2 tn1 tn0 elkora_core
+
+* trim pins held to a rail through 10k
+Rh4 vdda tn4 {10k + bit4 * 1e15}
+Rl4 tn4 0 {1e15 - bit4 * (1e15 - 10k)}
+Rh3 vdda tn3 {10k + bit3 * 1e15}
+Rl3 tn3 0 {1e15 - bit3 * (1e15 - 10k)}
+Rh2 vdda tn2 {10k + bit2 * 1e15}
+Rl2 tn2 0 {1e15 - bit2 * (1e15 - 10k)}
+Rh1 vdda tn1 {10k + bit1 * 1e15}
+Rl1 tn1 0 {1e15 - bit1 * (1e15 - 10k)}
+Rh0 vdda tn0 {10k + bit0 * 1e15}
+Rl0 tn0 0 {1e15 - bit0 * (1e15 - 10k)}
+
+* next stage: the buffer, powered down
+Xbuf vdda 0 0 vdda nbias vref vout elkora_buffer
+Rnb vdda nbias 1e12
+Cout vout 0 5p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc temp 0 70 5
+wrdata compare v(vref)
+.endc
+.end

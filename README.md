@@ -33,6 +33,9 @@ the drawn wells' diodes, under `build/layout/`.
 
 ![core layout](doc/layout.png)
 
+The datasheet, with pins, operating conditions, the wake-up sequence and the electrical
+characteristics over corners and mismatch, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 The figures come from the last whole run of `.ci/run` in a clean clone, which runs
@@ -111,16 +114,18 @@ corners outside CI are in `doc/crossings.rst` (`make crossings`).
 | wake_cycles[5:0] | vddd, static | READY delay in clock cycles from the edge that sees enable, 0 selects 25 and values below 3 count as 3 |
 | ready | vddd | output valid |
 
-Enable must rise after vdda is up, and must fall before vddd is removed. With vddd absent the
-level shifters settle disabled.
+The edge that sees enable is the second rising edge of clk with rst_n and enable high, because
+the release of the sequencer's clear passes a two-flop synchroniser. Enable must rise after vdda
+is up, and must fall before vddd is removed. With vddd absent the level shifters settle
+disabled. The datasheet gives the timing and the electrical characteristics.
 
 ## Build and check
 
-The project needs ngspice 45, Yosys with read_slang, Magic, GNU make, Python 3 with pytest
-and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Today the
-verdict of both configurations is SIGNOFF OPEN, because the rows in `signoff/pending` are not
-met or not built.
+The project needs ngspice 45, Yosys with read_slang, Magic, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with pytest, NumPy and the klayout
+module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. Today the verdict of both
+configurations is SIGNOFF OPEN, because the rows in `signoff/pending` are not met.
 
 The main job, the whole circuit waking at the typical corner with the sequencer's cells as
 transistors:
@@ -137,20 +142,27 @@ on 8 cores (698 s, of which `make test` took 690 s). Both configurations ended S
 `signoff/pending`, and both planted faults that can be caught (the buffer's halved Miller
 capacitor and the packed gate buses of the core) were caught.
 
-`make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes the SPICE netlist
-to `build/`. `make layout` draws the core and writes its GDS and own extracted netlist,
+`make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes its SPICE and
+Verilog netlists to `build/`. `make seq-bench` runs the sequencer's self-checking testbench in
+Icarus on the RTL and on the gate netlist, and `make seq-flow` takes the sequencer through the
+kit's stock OpenROAD flow to a routed GDS under `build/seq_flow/` and times it at the slow and
+fast Liberty corners. `make layout` draws the core and writes its GDS and own extracted netlist,
 `make layout-plot` redraws `doc/layout.png`, and `make layout-rules` measures the latch-up tie
-distance and the wide-line metal spaces on the GDS. `.ci/run` installs what the checks use and
-then runs `make test`. The klayout module comes from PyPI into CI's own environment, and
-`PYTHON_EXE` names the Python that has it.
+distance and the wide-line metal spaces on the GDS. `make model-records` runs the model bench at
+the three corners and over 20 mismatch samples and writes `doc/model_records.rst` with the
+model's curves and parameters, and `make plots` redraws the datasheet's curves from them and from
+the last whole run. `.ci/run` installs what the checks use and then runs `make test`. The
+klayout module and NumPy come from PyPI into CI's own environment, and `PYTHON_EXE` names the
+Python that has klayout.
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, one a bench, and the drive that several share |
-| elkora/ | measurements read from bench records |
+| bench/ | ngspice decks, one a bench, the drive that several share, the model's decks and the sequencer's testbench |
+| elkora/ | measurements read from bench records, the model, the sequencer bench's command |
 | signoff/ | locked limits, configuration, open items |
 | tests/ | unit tests, their cases, planted faults |
 | layout/ | the core's Magic script, its extraction and netlist writer, the layout plot and rule scripts |
-| doc/ | design notes, the review table, the crossing runs and the layout picture |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
+| doc/ | datasheet, design notes, the review table, the crossing runs, the model's records and the plots with their script |
