@@ -65,7 +65,16 @@ ready        wake_cycles cycles after en_bias (0 selects 25, 1 and 2 count as 3)
 
 Enable low, or rst_n low, clears all three without a clock, so the system may stop clk
 together with enable. At the default count, READY rises 26.75 us after enable when enable
-rises a quarter cycle after a clock edge, and the output is within 1 mV well before it.
+rises a quarter cycle after a clock edge, and the output is within 1 mV 8.5 to 10.8 us after
+enable (wake, tt, slow and fast). When the buffer is enabled, VOUT first overshoots, to a peak
+of 469, 519 and 414 mV at tt, slow and fast, and stays above 250 mV for 2.0, 3.0 and 1.3 us
+(wake), before it settles. A load should therefore wait for READY.
+
+The sequencer passes its self-checking testbench with no failure on the RTL and on the
+synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
+violation (the router's count and the kit's KLayout deck), with 9.18 ns of setup slack and
+0.108 ns of hold slack, recovery and removal included, at the slow and fast Liberty corners
+with a 5 % derate (seq_flow).
 
 Electrical characteristics
 --------------------------
@@ -119,7 +128,7 @@ records.
    * - temperature coefficient, code 16
      - 0 to 70 C, box method
      - 87.1
-     -
+     - 87.1
      - 144.7
      - ppm/C
      - extracted
@@ -182,9 +191,9 @@ records.
      - supply
    * - output error 20 us after enable
      - 5 pF, code 16
-     - 0.141
+     - 0.148
      - 0.305
-     - 0.279
+     - 0.305
      - mV
      - whole
      - wake
@@ -196,16 +205,32 @@ records.
      - us
      - whole
      - wake
+   * - output within 1 mV after enable
+     - 5 pF, code 16
+     - 7.4
+     - 8.5
+     - 10.8
+     - us
+     - whole
+     - wake
    * - charge kick on VREF at enable
      - code 16
-     - 0.080
-     - 0.298
-     - 0.277
+     - 0.082
+     - 0.299
+     - 0.299
      - mV
      - whole
      - wake
-   * - buffer phase margin
-     - 5 pF and 10 pF, worse of the two
+   * - buffer phase margin, 5 pF
+     - unity-gain follower
+     - 76.1
+     - 77.2
+     - 78.4
+     - deg
+     - schematic
+     - buffer_pm
+   * - buffer phase margin, 10 pF
+     - unity-gain follower
      - 68.9
      - 70.4
      - 72.0
@@ -218,6 +243,22 @@ records.
      - 201
      - 249
      - kHz
+     - schematic
+     - model
+   * - buffer settling to 1 mV after its enable
+     - bias running, step to code 16's output
+     - 1.91
+     - 2.73
+     - 3.50
+     - us
+     - model
+     - records
+   * - buffer settling to 1 mV after its enable
+     - bias running, tt
+     -
+     - 4.73
+     -
+     - us
      - schematic
      - model
    * - buffer offset
@@ -239,7 +280,7 @@ records.
    * - output noise, 0.1 to 10 Hz
      - code 16, 5 pF, estimate from .noise
      - 58.3
-     -
+     - 58.3
      - 69.9
      - uV rms
      - whole
@@ -277,19 +318,22 @@ and the noise misses the stretch goal of 60 uV at the slow and fast corners. Bot
 in ``signoff/pending`` with their reasons.
 
 The untrimmed output and the buffer's offset are reported and not bound, because the trim
-serves the drift only. The buffer's offset is set mostly by its input pair, whose VREF-side
-device is kept small to limit the charge kick on VREF at enable.
+serves the drift only. The buffer's input devices are 1 um by 2 um, small because the
+VREF-side device's charge lands on VREF at enable, and the buffer's offset spread (5.5 mV
+sigma) is eight times the core's (0.69 mV sigma at code 16). The buffer's own
+enable transient overshoots before it settles, which the model's settling estimate from the
+loop and the slew rate does not hold (design notes, Model).
 
 Trim
 ----
 
-A code is chosen once, at test, and held on the trim pins. The temperature coefficient falls
-through zero as the code widens the lower output device, and the best code is 9, 27 and 5 at
-tt, slow and fast (core_tc, extracted). The model bench fits the core from codes 0 and 31 at
-0, 35 and 70 C and picks a code from those six points; at tt it picks code 8, and the
-transistors at that code drift by 30.96 ppm/C (hand run of the fit against a sweep of all
-codes, extracted core). Over the 20 mismatch samples at tt every sample meets 150 ppm/C and
-50 ppm/C at its own best code (records).
+A code is chosen once, at test, and held on the trim pins. The output's temperature slope falls
+as the code widens the lower output device and crosses zero at the best code, which is 9, 27
+and 5 at tt, slow and fast (core_tc, extracted). The model needs only codes 0 and 31 at 0, 35
+and 70 C to pick a code. At tt it picks code 8, where the transistors drift by 30.96 ppm/C
+(hand run of the fit against a sweep of all codes, extracted core). Over the 20 mismatch
+samples at tt, every sample meets 150 ppm/C and 50 ppm/C at its own best code in the model
+(records), and the transistors' worst sample is 29.5 ppm/C at its own best code (core_tc).
 
 Curves
 ------

@@ -308,14 +308,16 @@ The setup figure of the flow is the bound on the asynchronous inputs
    ``python3 -m flow.seq_flow`` runs the kit's stock OpenROAD flow on ``rtl/elkora_seq.sv`` to
    ``6_final.gds`` under ``build/seq_flow/``, then times the routed design with its extracted
    parasitics once with the slow and once with the fast Liberty, with 5 % derates. It printed
-   0 violations, 9.18 ns of setup slack (slow) and 0.108 ns of hold slack (fast) in under a
-   minute on two cores. The setup figure comes from the 10 ns ``set_max_delay`` on rst_n and
+   0 violations, 9.18 ns of setup slack (slow) and 0.108 ns of hold slack (fast), and the flow
+   itself took under a minute on two cores. The setup figure comes from the 10 ns ``set_max_delay`` on rst_n and
    enable into the synchroniser's clears, where OpenSTA still counts the 0.32 ns latency of
    the reference pin despite ``-ignore_clock_latency``. The worst clocked setup slack is
    798 ns, recovery 998.7 ns and removal 0.15 ns. The stock flow places its fillers after
    detailed routing, where the router's count does not see them, so ``flow/fill.tcl`` places
-   them before it. The router skips the LEF58_ENCLOSURE via rules (DRT-0349), so the count
-   is the router's own and not a KLayout DRC of the GDS. OpenSTA leaves the arcs from a clear
+   them before it. The router skips the LEF58_ENCLOSURE via rules (DRT-0349), so the GDS
+   also goes through the kit's KLayout deck (maximal set without density, one thread, about
+   70 s), and drc_violations is the sum of the router's final count and the deck's items.
+   Both were 0, and the whole script took about 2 minutes. OpenSTA leaves the arcs from a clear
    to a flop's output untimed by default, so the assertion of the clear is not timed.
 
 Core layout
@@ -506,6 +508,15 @@ A model linear in temperature misses the curvature
    (``signoff sim`` model). The fast corner runs at 3.3 V, and the same fit at 1.8 V is
    0.12 mV from the transistors (hand run), so the gap grows with the supply.
 
+A layout slip in the trim units is refused before it is simulated
+   The planted fault for the model first exchanged the gate buses of trim units 3 and 4 in
+   the layout alone. The model bench gave vref_error_mv of 6.6 on that netlist (hand run at
+   tt), but ``signoff run`` refuses an extracted netlist whose devices differ from the
+   schematic before it simulates, and the fault runner counts that error as no catch. The
+   fault (``tests/faults/trim_weights_swapped.patch``) now exchanges the two units in the
+   schematic and in the layout drawn from it, and model_agreement catches it
+   (``signoff run signoff/elkora.toml --only faults``).
+
 The buffer's enable transient overshoots
    The model's settling time at tt is 2.73 us, and the buffer's own enable transient in the
    same run settles within 1 mV in 4.73 us (model bench, tt, buffer_settle_us). The output
@@ -513,4 +524,6 @@ The buffer's enable transient overshoots
    1 mV at 4.7 us. The first stage and the Miller capacitor start from their power-down
    levels, which a small-signal model with a slew limit does not hold. The wake rows are
    judged on the transistors, where the output is settled long before 20 us, so the
-   overshoot stays and the model's settling time is given as an estimate.
+   overshoot stays and the model's settling time is given as an estimate. The whole circuit
+   shows the same overshoot, with a peak of 469, 519 and 414 mV at tt, slow and fast (wake,
+   last whole CI run), and the datasheet states it.

@@ -30,9 +30,9 @@ DPI = 100
 def values(path):
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or "row" not in rows[0]:
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
         raise measure.MeasureError(f"{path} holds no rows")
-    return {(row["row"], row["where"]): row for row in rows}
+    return rows
 
 
 def simulate(bench):
@@ -40,14 +40,20 @@ def simulate(bench):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"signoff sim {bench} exited with {result.returncode}")
-    return os.path.join(ROOT, "build", "signoff", f"elkora.sim.{bench}", "spec", bench, "tt")
+    # the run folder also names a row's own conditions (tt_temp_27)
+    runs = os.path.join(ROOT, "build", "signoff", f"elkora.sim.{bench}", "spec", bench)
+    found = [name for name in os.listdir(runs) if name == "tt" or name.startswith("tt_")]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{runs} holds {len(found)} runs at tt, 1 expected")
+    return os.path.join(runs, found[0])
 
 
-def figure_of(table, row, where):
-    entry = table.get((row, where))
-    if entry is None:
-        raise measure.MeasureError(f"the values hold no {row} at {where}")
-    return float(entry["value"]), entry["netlist"]
+def figure_of(table, row, corner):
+    """A row's one figure at a corner; where also names the row's own conditions (tt vdd=1.8)."""
+    found = [entry for entry in table if entry["row"] == row and entry["where"].split()[0] == corner]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the values hold {len(found)} figures of {row} at {corner}, 1 expected")
+    return float(found[0]["value"])
 
 
 def codes_over_temperature(records, table):
@@ -58,8 +64,8 @@ def codes_over_temperature(records, table):
         for code in model.CODES:
             style = dict(color="black", linewidth=1.6) if code == best else dict(color="grey", linewidth=0.5)
             axis.plot(model.TEMPERATURES, [volts * 1e3 for volts in core.curve(code)], **style)
-        trimmed, netlist = figure_of(table, "tc_trimmed", corner)
-        axis.set_title(f"{corner}: best code {best}\n(CI {trimmed:.1f} ppm/C, {netlist})", fontsize=9)
+        trimmed = figure_of(table, "tc_trimmed", corner)
+        axis.set_title(f"{corner}: model's best code {best}\n(transistors at their best: {trimmed:.1f} ppm/C)", fontsize=9)
         axis.set_xlabel("temperature (C)")
     axes[0].set_ylabel("VREF (mV), model")
     fig.tight_layout()
@@ -71,8 +77,8 @@ def output_over_supply(folder, table):
     for code in (0, 16, 31):
         columns = measure.read_columns(os.path.join(folder, f"core_ls_{code}"), ["v(vref)"])
         axis.plot(columns["v-sweep"], [volts * 1e3 for volts in columns["v(vref)"]], label=f"code {code}")
-    sensitivity, netlist = figure_of(table, "line_sensitivity", "tt")
-    axis.set_title(f"core_ls at tt, 27 C, {netlist} core (worst code {sensitivity:.3f} %/V)", fontsize=9)
+    sensitivity = figure_of(table, "line_sensitivity", "tt")
+    axis.set_title(f"core_ls at tt, 27 C, extracted core (worst code {sensitivity:.3f} %/V)", fontsize=9)
     axis.set_xlabel("vdda (V)")
     axis.set_ylabel("VREF (mV)")
     axis.legend(fontsize=8)
@@ -88,8 +94,8 @@ def wake_transient(folder, table):
     top.plot(time, [v * 1e3 for v in columns["vref"]], label="vref")
     top.set_ylabel("mV")
     top.legend(fontsize=8)
-    error, netlist = figure_of(table, "wake_settling", "tt")
-    top.set_title(f"wake at tt, code 16, 5 pF ({netlist}; error at 20 us {error:.3f} mV)", fontsize=9)
+    error = figure_of(table, "wake_settling", "tt")
+    top.set_title(f"wake at tt, code 16, 5 pF (error 20 us after enable {error:.3f} mV)", fontsize=9)
     bottom.plot(time, columns["v(enable)"], label="enable")
     bottom.plot(time, columns["v(ready)"], label="ready")
     bottom.set_ylabel("V")

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree
 
 from elkora.measure import MeasureError
 
@@ -27,6 +28,20 @@ def drc_violations(path):
     if type(count) is not int or count < 0:
         raise MeasureError(f"{path} has no count of detailed-route violations")
     return count
+
+
+def deck_violations(path):
+    """Items in the report database of the kit's KLayout DRC deck."""
+    try:
+        root = xml.etree.ElementTree.parse(path).getroot()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    except xml.etree.ElementTree.ParseError:
+        raise MeasureError(f"{path} is not a report database") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise MeasureError(f"{path} has no list of items")
+    return len(items.findall("item"))
 
 
 def worst_slacks(path):
@@ -53,13 +68,13 @@ def worst_slacks(path):
     return tuple(slacks)
 
 
-def figures(route_metrics, timing_reports):
+def figures(route_metrics, deck_report, timing_reports):
     """The three figures; timing_reports maps each corner to its report."""
     if not timing_reports:
         raise MeasureError("no corner was timed")
     slacks = [worst_slacks(path) for path in timing_reports.values()]
     return {
-        "drc_violations": drc_violations(route_metrics),
+        "drc_violations": drc_violations(route_metrics) + deck_violations(deck_report),
         "setup_slack_ns": min(setup for setup, _ in slacks),
         "hold_slack_ns": min(hold for _, hold in slacks),
     }
@@ -112,8 +127,18 @@ def main():
         reports[corner] = os.path.join(WORK, f"timing_{corner}.rpt")
         run(["sta", "-no_init", "-exit", os.path.join(ROOT, "flow", "timing.tcl")], reports[corner], corner_env)
 
+    # the router skips the via enclosure rules of the platform's LEF (DRT-0349), so the GDS also
+    # goes through the kit's deck, on one thread
+    deck = os.path.join(WORK, "drc")
+    drc_script = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    run([os.environ.get("PYTHON_EXE", "python3"), drc_script, f"--path={os.path.join(results, '6_final.gds')}",
+         "--mp=1", "--no_density", f"--run_dir={deck}"], os.path.join(WORK, "drc.log"), env)
+    deck_reports = [name for name in os.listdir(deck) if name.endswith(".lyrdb")]
+    if len(deck_reports) != 1:
+        raise MeasureError(f"the kit's DRC deck left {len(deck_reports)} report databases in {deck}, 1 expected")
+
     route_metrics = os.path.join(found["LOG_DIR"][0], "5_2_route.json")
-    for name, value in figures(route_metrics, reports).items():
+    for name, value in figures(route_metrics, os.path.join(deck, deck_reports[0]), reports).items():
         print(f"{name} = {value:.6g}")
 
 

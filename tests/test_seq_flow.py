@@ -27,7 +27,7 @@ def report(path, source, setup, hold):
 def test_figures_of_a_real_run():
     reports = {"slow": case("slow.rpt"), "fast": case("fast.rpt")}
     # setup is worst at slow (9.1782 against 9.6556), hold at fast (0.1079 against 0.3284)
-    assert seq_flow.figures(case("route.json"), reports) == {
+    assert seq_flow.figures(case("route.json"), case("deck_clean.lyrdb"), reports) == {
         "drc_violations": 0,
         "setup_slack_ns": pytest.approx(9.1782, abs=1e-9),
         "hold_slack_ns": pytest.approx(0.1079, abs=1e-9),
@@ -45,7 +45,7 @@ def test_figures_take_the_worst_corner(tmp_path, slow, fast, setup, hold):
         "slow": report(tmp_path / "slow.rpt", "slow.rpt", *slow),
         "fast": report(tmp_path / "fast.rpt", "fast.rpt", *fast),
     }
-    figures = seq_flow.figures(case("route.json"), reports)
+    figures = seq_flow.figures(case("route.json"), case("deck_clean.lyrdb"), reports)
     assert figures["setup_slack_ns"] == pytest.approx(setup, abs=1e-9)
     assert figures["hold_slack_ns"] == pytest.approx(hold, abs=1e-9)
 
@@ -107,6 +107,27 @@ def test_a_missing_corner_fails(tmp_path):
     shutil.copy(case("slow.rpt"), tmp_path / "slow.rpt")
     reports = {"slow": str(tmp_path / "slow.rpt"), "fast": str(tmp_path / "fast.rpt")}
     with pytest.raises(measure.MeasureError):
-        seq_flow.figures(case("route.json"), reports)
+        seq_flow.figures(case("route.json"), case("deck_clean.lyrdb"), reports)
     with pytest.raises(measure.MeasureError):
-        seq_flow.figures(case("route.json"), {})
+        seq_flow.figures(case("route.json"), case("deck_clean.lyrdb"), {})
+
+
+def test_deck_items_are_counted():
+    assert seq_flow.deck_violations(case("deck_clean.lyrdb")) == 0
+    assert seq_flow.deck_violations(case("deck_two.lyrdb")) == 2
+
+
+def test_deck_items_add_to_the_router_count(tmp_path):
+    reports = {"slow": case("slow.rpt"), "fast": case("fast.rpt")}
+    metrics = json.load(open(case("route.json")))
+    metrics["detailedroute__route__drc_errors"] = 3
+    path = tmp_path / "route.json"
+    path.write_text(json.dumps(metrics))
+    assert seq_flow.figures(str(path), case("deck_two.lyrdb"), reports)["drc_violations"] == 5
+
+
+@pytest.mark.parametrize("name", ["deck_cut.lyrdb", "slow.rpt", "missing.lyrdb"])
+def test_a_cut_or_missing_deck_report_fails(name):
+    with pytest.raises(measure.MeasureError):
+        seq_flow.deck_violations(case(name))
+

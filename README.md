@@ -59,17 +59,17 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
 | idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.263 | | | met |
 | idd_active | supply, 3.3 V | whole | at most 4 uA | 2.85 | | | met |
-| wake_settling | wake | whole | at most 1 mV | 0.305 | 0.277 | 0.141 | met |
+| wake_settling | wake | whole | at most 1 mV | 0.305 | 0.279 | 0.148 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 70.4 | 72.0 | 68.9 | met |
 | core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
 | wake_ready | wake | whole | at least 0 us | 18.2 | 15.9 | 19.4 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
 | bias_startup | bias_start | schematic | at most 5 us | 2.53 | 2.68 | 2.34 | met |
-| model_agreement | model |  | at most 1 mV | | | | not built |
-| sequencer_bench | seq_bench |  | 0 failures | | | | not built |
-| sequencer_routing | seq_flow |  | 0 violations | | | | not built |
-| sequencer_setup_slack | seq_flow |  | at least 0 ns | | | | not built |
-| sequencer_hold_slack | seq_flow |  | at least 0 ns | | | | not built |
+| model_agreement | model | extracted and model | at most 1 mV | 0.086 | | | met |
+| sequencer_bench | seq_bench | RTL and gates | 0 failures | 0 | | | met |
+| sequencer_routing | seq_flow | routed | 0 violations | 0 | | | met |
+| sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.18 | | | met |
+| sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.108 | | | met |
 | idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.5 | met |
 | noise (stretch) | noise | whole | at most 60 uV | 58.3 | 69.9 | 61.1 | missed at slow and fast |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
@@ -80,7 +80,11 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 
 In the netlist column, extracted is the core's own extracted netlist, whole is the whole circuit
 with the extracted core and the other blocks as schematics, and schematic is a block's
-schematic. A blank cell is a corner at which the row is not judged. The drawn core (`signoff/elkora_core.toml`)
+schematic. model_agreement compares the model, fitted to short runs of the extracted core, with
+a sweep of the extracted core at the model's best code. The sequencer's rows are logic
+simulation (RTL and the gate netlist in Icarus) and the routed sequencer timed at the slow and
+fast Liberty corners, and they sit in the tt column. A blank cell is a corner at which the row
+is not judged. The drawn core (`signoff/elkora_core.toml`)
 passes DRC with no error in the kit's deck, and its own netlist matches the schematic in the
 pex check; its LVS item is open, because the check refuses the schematic's n-well diodes (a
 fault of the tool, listed in `signoff/pending`). Other figures of the same run:
@@ -90,8 +94,8 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | VREF at the best code (mV), extracted core | core_tc | 198.9 | 165.1 | 222.6 |
 | TC at code 16, untrimmed (ppm/C), extracted core | core_tc | 87.1 | 144.7 | 123.6 |
 | buffered output at code 16 (mV) | wake | 193.8 | 172.4 | 213.7 |
-| enable kick on VREF (mV) | wake | 0.298 | 0.277 | 0.080 |
-| output settled after enable (us) | wake | 7.5 | 9.8 | 6.4 |
+| enable kick on VREF (mV) | wake | 0.299 | 0.277 | 0.082 |
+| output settled after enable (us) | wake | 8.5 | 10.8 | 7.4 |
 | bias current (uA) | bias_start | 0.201 | 0.163 | 0.276 |
 
 The core's schematic and its extracted netlist agree within 1.3 ppm/C on tc_trimmed and within
