@@ -141,10 +141,12 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 12 minutes
-on 8 cores (698 s, of which `make test` took 690 s). Both configurations ended SIGNOFF OPEN, with the open items listed in
-`signoff/pending`, and both planted faults that can be caught (the buffer's halved Miller
-capacitor and the packed gate buses of the core) were caught.
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 15 minutes
+on 8 cores (908 s, of which `make test` took 899 s). Both configurations ended SIGNOFF OPEN,
+with the open items listed in `signoff/pending`. Four planted faults were caught: the buffer's
+halved Miller capacitor (buffer_phase_margin), trim units 3 and 4 exchanged (model_agreement),
+READY one cycle early (sequencer_bench) and the packed gate buses of the core (DRC). The fifth,
+the M5A well on vbot, is not counted as caught, for the reason given in `signoff/pending`.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes its SPICE and
 Verilog netlists to `build/`. `make seq-bench` runs the sequencer's self-checking testbench in
