@@ -231,3 +231,14 @@ def test_trim_yield_counts_the_samples_that_meet_the_limit():
     assert model.trim_yield([good, good]) == 1.0
     with pytest.raises(measure.MeasureError):
         model.trim_yield([])
+
+
+@pytest.mark.parametrize("script", ["exit 1", "echo 'Error: unknown subckt'"])
+def test_a_failed_simulation_fails_the_bench(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(measure.MeasureError):
+        model._simulate(str(tmp_path), "model_fit")
