@@ -22,8 +22,7 @@ BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 ZERO_CELSIUS = 273.15
 REFERENCE_KELVIN = 300.15
 
-# output stack, in 10 um by 1 um fingers
-UPPER_FINGERS = 84
+# lower output device and its trim units, in 10 um by 1 um fingers
 LOWER_FINGERS = 86
 TRIM_FINGERS = (2, 4, 8, 16, 32)
 CODES = range(32)
@@ -220,9 +219,6 @@ def slew_rate(times, volts, start):
 
 
 # the bench: decks under bench/, run in SIGNOFF_DIR beside the header and netlist
-DECKS = ("model_fit", "model_compare", "model_buffer", "model_slew", "model_noise")
-
-
 def _environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD", "PDK_ROOT")
     missing = [name for name in names if not os.environ.get(name)]
