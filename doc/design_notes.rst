@@ -320,6 +320,14 @@ The setup figure of the flow is the bound on the asynchronous inputs
    Both were 0, and the whole script took about 2 minutes. OpenSTA leaves the arcs from a clear
    to a flop's output untimed by default, so the assertion of the clear is not timed.
 
+The flow stopped in CI on a missing Python package
+   The first whole CI run with seq_flow stopped in synthesis: the flow's own
+   ``scripts/defaults.py`` imports PyYAML, and CI runs it with the python3 of its own
+   environment, which had only pytest, klayout and NumPy (``.ci/run`` in a clean clone, flow
+   log ``ModuleNotFoundError: No module named 'yaml'``). The machine's python3 has PyYAML, so
+   hand runs had passed. ``.ci/run`` now installs PyYAML into that environment, and the script
+   passed there (hand run in the clean clone, 0 violations, 9.18 ns and 0.108 ns).
+
 Core layout
 -----------
 
