@@ -141,8 +141,8 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 17 minutes
-on 8 cores (1013 s, of which `make test` took 1000 s). Both configurations ended SIGNOFF OPEN,
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 18 minutes
+on 8 cores (1071 s, of which `make test` took 1057 s). Both configurations ended SIGNOFF OPEN,
 with the open items listed in `signoff/pending`. Four planted faults were caught: the buffer's
 halved Miller capacitor (buffer_phase_margin), trim units 3 and 4 exchanged (model_agreement),
 READY one cycle early (sequencer_bench) and the packed gate buses of the core (DRC). The fifth,
