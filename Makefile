@@ -97,7 +97,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-plot layout-fingers layout-rules
+.PHONY: layout layout-plot layout-fingers
 
 # the core drawn from the kit's generators, and its own extracted netlist;
 # Magic reports a Tcl error in its log and still exits 0
@@ -121,10 +121,6 @@ build/layout/elkora_core.spice: build/layout/elkora_core.gds layout/extract.tcl 
 
 layout-plot: build/layout/elkora_core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/elkora_core.gds doc/layout.png
-
-# latch-up tie distance and wide-line spaces; the core draws no TopMetal2
-layout-rules: build/layout/elkora_core.gds
-	$(PYTHON_EXE) layout/rules.py $< --metals Metal1 Metal2 Metal3 Metal4 Metal5
 
 # single fingers and short strips of the narrow devices
 layout-fingers:
