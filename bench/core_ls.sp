@@ -10,6 +10,9 @@ Vsup vdda 0 {vdd}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Sparse's pivots leave the first point of a sweep at the loop's zero-current state or on a
+* second branch at 0 C, depending on the order of the devices in the netlist; KLU does not
+option klu
 op
 
 let code = 0

@@ -10,6 +10,9 @@ Vsup vdda 0 {vdd}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Sparse's pivots leave the first point of a sweep at the loop's zero-current state or on a
+* second branch at 0 C, depending on the order of the devices in the netlist; KLU does not
+option klu
 op
 
 let code = 0
@@ -30,6 +33,10 @@ while code < 32
 end
 
 * code 16 again with abstol and gmin ten times lower
+* The core's loop also balances at zero current, and at 0 C Newton's last step to the lower
+* gmin stalls or passes with the order of the devices in the netlist. So this point and the two
+* below are each the end of a 50 s transient from a 1 ms supply ramp, which the core settles in
+* under a second.
 alter rh4 = 1e15
 alter rl4 = 10e3
 alter rh3 = 10e3
@@ -40,6 +47,7 @@ alter rh1 = 10e3
 alter rl1 = 1e15
 alter rh0 = 10e3
 alter rl0 = 1e15
+optran 0 0 0 10m 50 1m
 op
 let coarse = v(vref)
 option abstol=1e-16 gmin=1e-17
@@ -54,7 +62,8 @@ op
 let hot = v(vref)
 alterparam elkora_core wells=1e-6
 reset
-option temp=70
+optran 0 0 0 10m 50 1m
+option klu temp=70
 alter rh4 = 1e15
 alter rl4 = 10e3
 op
