@@ -29,7 +29,10 @@ module seq_bench;
     realtime t_bias, t_buf, t_ready;
     logic [2:0] lags = 3'b010;
 
-    int      table_cycles[6] = '{0, 1, 2, 3, 25, 63};
+    // counts below the floor are raised to it
+    localparam int FLOOR = 16;
+
+    int      table_cycles[9] = '{0, 1, 2, 3, FLOOR - 1, FLOOR, FLOOR + 1, 25, 63};
     realtime offsets[13] = '{0.0, 0.001, 0.01, 0.1, 1.0, 100.0, 300.0, 600.0, 900.0,
                              999.0, 999.9, 999.99, 999.999};
 
@@ -115,7 +118,7 @@ module seq_bench;
         int n;
         phase = name;
         wake_cycles = cycles;
-        n = (cycles == 0) ? 25 : (cycles < 3 ? 3 : cycles);
+        n = (cycles == 0) ? 25 : (cycles < FLOOR ? FLOOR : cycles);
         after_edge(offset);
         if (by_reset)
             rst_n = 1'b1;
@@ -216,7 +219,7 @@ module seq_bench;
             wake_cycles = 6'd3;
             after_edge(300.0);
             enable = 1'b1;
-            repeat (6) @(posedge clk);
+            repeat (FLOOR + 3) @(posedge clk);
             check("ready high before the clock stops", ready === 1'b1);
             #(high ? 200.0 : 700.0) clk_run = 1'b0;
             stopped_edges = clk_edges;
@@ -231,10 +234,10 @@ module seq_bench;
             t_ready = -1.0;
             #3000 check("outputs low until the clock runs", {en_bias, en_buf, ready} === 3'b000);
             clk_run = 1'b1;
-            repeat (7) @(posedge clk);
+            repeat (FLOOR + 4) @(posedge clk);
             #400 check("ready high after the clock restarted", ready === 1'b1);
             check("en_buf two cycles after en_bias", $abs(t_buf - t_bias - 2000.0) < 0.01);
-            check("ready three cycles after en_bias", $abs(t_ready - t_bias - 3000.0) < 0.01);
+            check("ready at the floor count after en_bias", $abs(t_ready - t_bias - 1000.0 * FLOOR) < 0.01);
             enable = 1'b0;
             cleared_at_once("enable low after the restart");
             repeat (3) @(posedge clk);

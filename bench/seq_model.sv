@@ -20,11 +20,14 @@ module seq_model #(
 
     assign on = (rst_n === 1'b1) && (enable === 1'b1);
 
+    // counts below the floor are raised to it
+    localparam int FLOOR = 16;
+
     always_comb begin
         if (wake_cycles == 6'd0)
             count = 25;
-        else if (wake_cycles < 6'd3)
-            count = 3;
+        else if (wake_cycles < FLOOR)
+            count = FLOOR;
         else
             count = wake_cycles;
     end

@@ -30,13 +30,17 @@ module elkora_seq (
 
     assign en_bias = run;
 
-    // ready count: 0 selects 25, counts below 3 are raised to 3 so ready never precedes en_buf
+    // ready count: 0 selects 25, and counts below the floor are raised to it. The floor is the
+    // smallest count at which the buffered output is within 1 mV at every corner and load, plus
+    // two cycles (wake bench).
+    localparam logic [5:0] FLOOR = 6'd16;
+
     logic [5:0] target;
     always_comb begin
         if (wake_cycles == 6'd0)
             target = 6'd25;
-        else if (wake_cycles < 6'd3)
-            target = 6'd3;
+        else if (wake_cycles < FLOOR)
+            target = FLOOR;
         else
             target = wake_cycles;
     end
