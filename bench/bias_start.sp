@@ -15,7 +15,9 @@ Renb en_b_drive en_b 1k
 Xbias vdda 0 en en_b nbias elkora_bias
 
 * buffer as the load, enabled 2 us after the bias and disabled with it
-* Its enable drops nbias by about 0.8 V, which dips the current by 12 to 14 % for about 0.6 us.
+* Its enable closes the supply switch of the tail and the output source, whose gates hang on nbias,
+* and swings the current from 7 % below final to 2.2 times final within about 10 ns (tt).
+* The precharge's gates on nbias load the start-up from the bias enable on.
 * Its disable pulls nbias back up within the enable edge, so the pin current is disturbed before en crosses half supply.
 Venbuf en_buf_drive 0 PWL(0 0 4u 0 4.01u {vdd} 12u {vdd} 12.01u 0 24u 0 24.01u {vdd})
 Venbufb en_buf_b_drive 0 PWL(0 {vdd} 4u {vdd} 4.01u 0 12u 0 12.01u {vdd} 24u {vdd} 24.01u 0)
@@ -28,7 +30,7 @@ Vcore core 0 0.2
 Rcore core inp 1g
 Ccore inp 0 2.5p
 
-Xbuf vdda_load 0 en_buf en_buf_b nbias_load inp vout elkora_buffer
+Xbuf vdda_load 0 en en_b en_buf en_buf_b nbias_load inp vout elkora_buffer
 Cload vout 0 5p
 
 .control

@@ -16,6 +16,6 @@ Rh0 vdda tn0 10k
 Rl0 tn0 0 1e15
 
 * next stage: the buffer, powered down
-Xbuf vdda 0 0 vdda nbias vref vout elkora_buffer
+Xbuf vdda 0 0 vdda 0 vdda nbias vref vout elkora_buffer
 Rnb vdda nbias 1e12
 Cout vout 0 5p

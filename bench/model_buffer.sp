@@ -22,10 +22,13 @@ Vcore core 0 0.2 ac 1
 Rcore core inp 1g
 Ccore inp 0 2.5p
 
-Xbuf vdda 0 en en_b nbias inp vout elkora_buffer
+Xbuf vdda 0 bias_en bias_en_b en en_b nbias inp vout elkora_buffer
 Cload vout 0 {cload}
 
-.nodeset v(xbias.ngate)=0.6
+* every node at its running level, as in the buffer_pm bench
+.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
++ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
++ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(inp)=0.2 v(vout)=0.2
 .option itl1=1000
 
 .control
@@ -34,12 +37,22 @@ set wr_vecnames
 set wr_singlescale
 save v(inp) v(vout)
 
+* no transient fallback: a point that the steppings miss writes no record and fails the model bench
+optran 1 1 1 0 10u 0
 op
+if $sim_status ne 0
+  echo "Error: operating point not converged"
+  quit 1
+end
 let offset = v(vout) - v(inp)
 wrdata buffer_offset offset
 
 * follower loop gain from the closed-loop gain H as T = H / (1 - H)
 ac dec 40 0.1 100meg
+if $sim_status ne 0
+  echo "Error: operating point of the loop gain not converged"
+  quit 1
+end
 let closed = v(vout) / v(inp)
 let loop = closed / (1 - closed)
 let loop_db = db(loop)

@@ -19,7 +19,7 @@ Rh0 vdda tn0 {10k + bit0 * 1e15}
 Rl0 tn0 0 {1e15 - bit0 * (1e15 - 10k)}
 
 * next stage: the buffer, powered down
-Xbuf vdda 0 0 vdda nbias vref vout elkora_buffer
+Xbuf vdda 0 0 vdda 0 vdda nbias vref vout elkora_buffer
 Rnb vdda nbias 1e12
 Cout vout 0 5p
 
@@ -27,6 +27,9 @@ Cout vout 0 5p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Sparse's pivots leave the first point of a sweep at the loop's zero-current state or on a
+* second branch at 0 C, depending on the order of the devices in the netlist; KLU does not
+option klu
 dc temp 0 70 5
 wrdata compare v(vref)
 .endc

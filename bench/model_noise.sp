@@ -5,7 +5,7 @@ model_noise: output noise density of the core and the buffer at code 16
 Vsup vdda 0 {vdd} ac 1
 Xcore vdda 0 vref tn4 tn3 tn2 tn1 tn0 elkora_core
 Xbias vdda 0 en en_b nbias elkora_bias
-Xbuf vdda 0 en en_b nbias vref vout elkora_buffer
+Xbuf vdda 0 en en_b en en_b nbias vref vout elkora_buffer
 Cload vout 0 5p
 
 * code 16
@@ -19,14 +19,27 @@ Rt0 tn0 vdda 10k
 Ren vdda en 10k
 Renb en_b 0 10k
 
-.nodeset v(xbias.ngate)=0.6
-.option itl1=1000
+* every node of the bias generator and the buffer at its running level, as in the buffer_pm bench,
+* and the core's output near its own
+.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
++ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
++ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(vref)=0.2 v(vout)=0.2
+* Sparse's default pivots let Newton cycle on the core's replica-well node (leak) by 0.1 mV at
+* one mismatch sample; a larger relative pivot threshold converges it
+.option itl1=1000 pivrel=0.1
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* no transient fallback: a point that the steppings miss writes no record and fails the model bench
+optran 1 1 1 0 10u 0
 noise v(vout) vsup dec 20 0.1 10
+if $sim_status ne 0
+  echo "Error: operating point not converged"
+  quit 1
+end
 setplot noise1
 wrdata noise_density onoise_spectrum
 .endc

@@ -22,7 +22,7 @@ Vcore core 0 0.2
 Rcore core inp 1g
 Ccore inp 0 2.5p
 
-Xbuf vdda 0 en en_b nbias inp vout elkora_buffer
+Xbuf vdda 0 bias_en bias_en_b en en_b nbias inp vout elkora_buffer
 Cload vout 0 {cload}
 
 .nodeset v(xbias.ngate)=0.6

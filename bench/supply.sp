@@ -1,6 +1,6 @@
 supply: analog supply current in power-down, enabled, and with vddd absent
 .include ../spice/elkora_top.sp
-.param vdd=1.8 vdd_logic=1.2 ramp=100u
+.param vdd=1.8 vdd_logic=1.2 cload=5p ramp=100u
 .csparam ramp={ramp}
 .csparam tstop={ramp + 1.1m}
 .csparam tfrom={ramp + 1m}

@@ -28,7 +28,7 @@ trim_n[4:0]       input      vdda, static  temperature trim, code N is trim_n = 
 clk               input      vddd          1 MHz clock
 rst_n             input      vddd          asynchronous reset, active low
 enable            input      vddd          wake request, held high for the whole measurement
-wake_cycles[5:0]  input      vddd, static  READY delay in clock cycles, 0 selects 25
+wake_cycles[5:0]  input      vddd, static  READY delay in clock cycles, 0 selects 25, floor 16
 ready             output     vddd          output valid
 ================  =========  ============  ==========================================================
 
@@ -60,15 +60,21 @@ signal       rises
 ===========  =====================================================================
 en_bias      at the edge that sees enable
 en_buf       two cycles later
-ready        wake_cycles cycles after en_bias (0 selects 25, 1 and 2 count as 3)
+ready        wake_cycles cycles after en_bias (0 selects 25, counts below 16 count as 16)
 ===========  =====================================================================
 
 Enable low, or rst_n low, clears all three without a clock, so the system may stop clk
 together with enable. At the default count, READY rises 26.75 us after enable when enable
-rises a quarter cycle after a clock edge, and the output is within 1 mV 8.5 to 10.8 us after
-enable (wake, tt, slow and fast). When the buffer is enabled, VOUT first overshoots, to a peak
-of 469, 519 and 414 mV at tt, slow and fast, and stays above 250 mV for 2.0, 3.0 and 1.3 us
-(wake), before it settles. A load should therefore wait for READY.
+rises a quarter cycle after a clock edge, and with 5 pF the output is within 1 mV 13.3, 15.3
+and 11.3 us after enable at tt, slow and fast (wake). Counts below 16 are raised to 16, the
+smallest count at which the output is within 1 mV at READY at every corner with 5 and 10 pF
+(14, at slow with 5 pF) plus two cycles. At the floor READY rises 17.75 us after enable.
+
+The buffer's first stage is precharged while the bias generator starts and the buffer is
+still off, so when the buffer is enabled VOUT rises from vss to its value without passing it.
+Over a first wake, a wake dropped during its count and one 5 us after the drop, the largest
+peak of VOUT above its settled value is 0.115 mV (fast, 10 pF; wake), so a wake 5 us after
+a dropped one is as clean as the first.
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
@@ -149,6 +155,22 @@ records.
      - ppm/C
      - extracted
      - core_tc
+   * - VOUT temperature coefficient, best code
+     - 0 to 70 C, box method, buffer on, 5 pF
+     - 12.9
+     - 26.8
+     - 89.4
+     - ppm/C
+     - whole
+     - vout_tc
+   * - VOUT temperature coefficient, mismatch
+     - tt, 1.8 V, worst of 20 samples
+     -
+     -
+     - 29.8
+     - ppm/C
+     - whole
+     - vout_tc
    * - line sensitivity, worst code
      - 1.5 to 3.3 V, 27 C
      - 0.031
@@ -191,97 +213,169 @@ records.
      - supply
    * - output error 20 us after enable
      - 5 pF, code 16
-     - 0.148
-     - 0.305
-     - 0.305
+     - 0.217
+     - 0.386
+     - 0.386
      - mV
      - whole
      - wake
-   * - READY after the output is within 1 mV
-     - wake_cycles 0 (25)
-     - 15.9
-     - 18.2
-     - 19.4
-     - us
+   * - output error 20 us after enable
+     - 10 pF, code 16
+     - 0.218
+     - 0.398
+     - 0.398
+     - mV
      - whole
      - wake
    * - output within 1 mV after enable
      - 5 pF, code 16
-     - 7.4
-     - 8.5
-     - 10.8
+     - 11.3
+     - 13.3
+     - 15.3
      - us
+     - whole
+     - wake
+   * - output within 1 mV after enable
+     - 10 pF, code 16
+     - 10.8
+     - 12.7
+     - 14.7
+     - us
+     - whole
+     - wake
+   * - READY after the output is within 1 mV
+     - wake_cycles 0 (25), 5 pF
+     - 11.4
+     - 13.5
+     - 15.5
+     - us
+     - whole
+     - wake
+   * - READY after the output is within 1 mV
+     - floor count (16), 5 and 10 pF
+     - 3.41
+     - 5.10
+     - 7.37
+     - us
+     - whole
+     - wake
+   * - output peak above its settled value
+     - first wake, dropped wake, wake 5 us after, 5 and 10 pF
+     - 0.00043
+     - 0.0015
+     - 0.115
+     - mV
      - whole
      - wake
    * - charge kick on VREF at enable
      - code 16
-     - 0.082
-     - 0.299
-     - 0.299
+     - 0.149
+     - 0.404
+     - 0.404
      - mV
      - whole
      - wake
    * - buffer phase margin, 5 pF
      - unity-gain follower
-     - 76.1
-     - 77.2
-     - 78.4
+     - 84.2
+     - 84.6
+     - 85.0
      - deg
      - schematic
      - buffer_pm
    * - buffer phase margin, 10 pF
      - unity-gain follower
-     - 68.9
-     - 70.4
-     - 72.0
+     - 80.8
+     - 81.3
+     - 82.0
      - deg
      - schematic
      - buffer_pm
    * - buffer unity-gain frequency
      - 5 pF
-     - 166
-     - 201
-     - 249
+     - 71
+     - 87
+     - 109
      - kHz
      - schematic
-     - model
+     - buffer_pm
+   * - buffer DC loop gain
+     - unity-gain follower
+     - 87.2
+     - 87.6
+     - 87.7
+     - dB
+     - schematic
+     - buffer_pm
+   * - buffer source current
+     - VOUT 10 mV below its unloaded level
+     - 1.51
+     - 1.90
+     - 2.67
+     - uA
+     - schematic
+     - buffer_drive
+   * - buffer sink current
+     - VOUT 10 mV above its unloaded level
+     - 444
+     - 597
+     - 1217
+     - uA
+     - schematic
+     - buffer_drive
+   * - buffer rise rate
+     - 10 to 90 % of a 100 mV input step up, 10 pF
+     - 0.0188
+     - 0.0235
+     - 0.0302
+     - V/us
+     - schematic
+     - buffer_drive
+   * - buffer fall rate
+     - 10 to 90 % of a 100 mV input step down, 10 pF
+     - 0.0185
+     - 0.0231
+     - 0.0296
+     - V/us
+     - schematic
+     - buffer_drive
    * - buffer settling to 1 mV after its enable
      - bias running, step to code 16's output
-     - 1.91
-     - 2.73
-     - 3.50
+     - 8.02
+     - 9.70
+     - 11.39
      - us
      - model
      - records
    * - buffer settling to 1 mV after its enable
      - bias running, tt
      -
-     - 4.73
+     - 10.13
      -
      - us
      - schematic
      - model
    * - buffer offset
      - no mismatch
-     - 0.06
-     - 0.07
-     - 0.08
+     - 0.062
+     - 0.066
+     - 0.078
      - mV
      - schematic
-     - model
+     - buffer_pm
    * - buffer offset, mismatch
      - tt, 20 samples, sigma
      -
-     - 5.5
+     - 4.24
      -
      - mV
      - schematic
      - records
    * - output noise, 0.1 to 10 Hz
      - code 16, 5 pF, estimate from .noise
-     - 58.3
-     - 58.3
-     - 69.9
+     - 52.1
+     - 52.1
+     - 65.1
      - uV rms
      - whole
      - noise
@@ -295,9 +389,9 @@ records.
      - core_startup
    * - bias start-up to within 5 %
      - after enable
-     - 2.34
-     - 2.53
-     - 2.68
+     - 2.01
+     - 2.01
+     - 2.01
      - us
      - schematic
      - bias_start
@@ -314,15 +408,19 @@ The limits of the specification are 150 ppm/C for the trimmed temperature coeffi
 corner and 300 ppm/C for the worst mismatch sample, 0.5 %/V, 2 nA in power-down and 4 uA
 active at tt and 3.3 V, 1 mV at 20 us after enable and 55 deg of phase margin. The core's
 start-up misses its 0.5 s at the slow corner on the extracted core (0.446 s on the schematic),
-and the noise misses the stretch goal of 60 uV at the slow and fast corners. Both are listed
-in ``signoff/pending`` with their reasons.
+and the noise misses the stretch goal of 60 uV at the slow corner. Both are listed in
+``signoff/pending`` with their reasons. The overshoot, the READY floor and VOUT's temperature
+coefficient are the project's own rows (at most 1 mV, at least 0 us, and 150 and 300 ppm/C).
 
 The untrimmed output and the buffer's offset are reported and not bound, because the trim
-serves the drift only. The buffer's input devices are 1 um by 2 um, small because the
-VREF-side device's charge lands on VREF at enable, and the buffer's offset spread (5.5 mV
-sigma) is eight times the core's (0.69 mV sigma at code 16). The buffer's own
-enable transient overshoots before it settles, which the model's settling estimate from the
-loop and the slew rate does not hold (design notes, Model).
+serves the drift only. The buffer's input devices are 1 um by 2.75 um, the largest whose
+charge, which lands on VREF at enable, keeps the kick under 0.5 mV at every corner, and the
+buffer's offset spread (4.24 mV sigma) is six times the core's (0.69 mV sigma at code 16).
+VOUT's temperature coefficient lies within 0.6 ppm/C of VREF's at every corner (vout_tc, at
+the code best for VOUT), so the buffer adds an offset but little drift. The rise
+and fall rates are those of the loop's own bandwidth on a 100 mV step: the Miller slew
+limit, the 200 nA tail into 2 pF, is 0.1 V/us, and the source limit into 10 pF is 0.15 to
+0.27 V/us.
 
 Trim
 ----
@@ -348,7 +446,8 @@ Curves
 
 .. figure:: wake.png
 
-   The whole circuit waking from reset (wake, tt, 5 pF, code 16).
+   The whole circuit waking from reset, a wake dropped during its count and one 5 us later at
+   the floor count (wake, tt, 5 pF and 10 pF, code 16).
 
 .. figure:: layout.png
 

@@ -78,6 +78,27 @@ Solver options moved the output at the slow corner
    junctions leak. gmin in the ``[spice]`` options is now 1e-16, and the same check moves
    VREF by 0.016 mV at slow (``signoff sim`` core_tc, schematic).
 
+The core's operating points followed the order of the netlist
+   When the buffer took its new devices, the core's benches changed their answers although
+   no device of the core had changed: the buffer sits powered down beside the core in
+   core_tc and in the model's sweep, and its devices moved the core's rows in the matrix.
+   At slow the solver_options check (code 16 with abstol and gmin ten times lower) read
+   372.85 mV against 165.1 mV, and at tt the model's comparison sweep began at 0 C on a
+   second solution of the loop, VREF 0.545 V with VREG 1.47 V, so vref_error_mv read 345
+   (``signoff sim`` core_tc and model). ngspice's default Sparse solver chooses its pivots
+   in the netlist's order, and the core's loop also balances at zero current. With KLU
+   (``option klu``) every first point of core_tc, core_ls and the model's decks lands on
+   the working solution, and the points of the solver and well checks are each the end of
+   a 50 s transient from a 1 ms supply ramp (``optran``), which the core settles in under a
+   second at every corner. solver_shift_mv is then 0.0006, 0.0118 and 0.00001 mV and
+   well_shift_mv 0.0072, 0.0102 and 0.0199 mV at tt, slow and fast, tc_trimmed 26.7, 99.3
+   and 12.5 ppm/C as before, and vref_error_mv 0.086 at tt (``signoff sim`` core_tc and
+   model). The kit's own ngspice start-up file warns that KLU does not suit every
+   simulation, and ngspice 45 runs no .noise under it, so the noise decks keep Sparse with a
+   relative pivot threshold of 0.1: with the default, Newton cycled by 0.1 mV on the core's
+   replica-well node at one mismatch sample (model records, sample 3). Whether a supply
+   step can throw the running core onto the second solution has not been run.
+
 n-well leakage at 70 C at the slow corner
    With the core rebuilt, the output at 70 C moved 1.34 mV with against without the n-well
    diodes at slow (``signoff sim`` core_tc, well_shift_mv). The M5 and trim wells leak about
@@ -233,15 +254,118 @@ Phase margin without a feedback pin
    T = H / (1 - H). On a private copy of the buffer with the feedback brought out to a pin,
    this agreed with Tian's method within 0.01 degree (hand run, tt).
 
-Slewing after enable
-   In power-down both plates of the Miller capacitor sit at vss. After enable the output
-   rises with the second stage off, and the capacitor drags the first-stage output up with
-   it, so the output overshoots to about 0.46 V before the capacitor has charged to its
-   working voltage (wake, tt). The output is within 1 mV 7.2 us after enable, well inside
-   the 20 us limit, so the power-down levels were kept.
+The buffer overshot at every wake
+   In power-down the first-stage output, the Miller node and vout sat at vss. When en_buf
+   rose, the second stage's 2 uA class-A source charged the load with MN3 off, and the
+   Miller capacitor dragged the first-stage output up behind the output. VOUT peaked at
+   469, 519 and 414 mV at tt, slow and fast before it settled near 194 mV, and a second wake
+   5 us after a dropped one peaked higher still, at 508 and 532 mV at tt and slow (wake,
+   whole circuit with the extracted core). wake_settling passed only because the ringing had
+   died by 20 us, and READY at counts of 4 to 9 rose on a wrong output at slow.
+
+   The first stage is now precharged while the bias generator runs and the buffer is still
+   off (bias_en high, en low), so the buffer takes bias_en as well. MND, a copy of MN3 with
+   10 % less width, is fed by MPP, ten units of the bias line, and MNS passes its level to
+   first. MN3 then sits about 3 mV (n VT ln(60/54)) above the level at which it sinks the
+   source's current, so it holds vout at vss when en releases the output, and the first
+   stage walks the output up at the Miller slew rate. The clamp on first (MN5) follows
+   bias_en, so it lets the precharge act. The tail and the output source take their supply
+   through MPS, which en closes, so neither draws current in the precharge window, and MPQ
+   cuts the precharge current once en rises. The Miller capacitor is 2 pF, which keeps the
+   Miller slew (0.1 V/us) at half of what the 2 uA source gives 10 pF, so MN3 conducts
+   through the whole rise at 10 pF. In power-down every one of these devices is off.
+
+   The wake bench now runs three wakes: the first at the default count, a second dropped
+   6 us after enable, and a third 5 us after the drop at the floor count. overshoot_mv is
+   the largest peak of VOUT above its settled value after any en_buf. It is 0.00076,
+   0.00092 and 0.097 mV at tt, slow and fast with 5 pF, and 0.0015 and 0.115 mV at tt and
+   fast with 10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``, whole circuit
+   with the extracted core). At fast the peak is the core's own approach to its level after
+   the kick, not the buffer: the buffer with a fixed VREF (buffer_wake) peaks 0.0010 and
+   0.0013 mV at fast.
+
+A pMOS pass switch on the bias line stays open at 1.5 V
+   The first cut gated the gate line of the tail and the output source with a pMOS pass
+   switch between nbias and a switched line. At ss, 0 C and 1.5 V nbias sits at 0.58 V, so
+   the switch, with its gate at vss, had 0.58 V of gate drive against a threshold near
+   0.9 V and did not close. The switched line stayed at 0.82 V, the source barely
+   conducted, and the output crept to 0.36 V (hand run of the buffer, bias generator and
+   level shifters with VREF from a gigaohm source, slow). The switch now sits in the source
+   of the tail and the output source, where its gate sees the whole supply.
+
+One bias unit could not precharge the Miller capacitor
+   The precharge was first fed by one unit (200 nA). The Miller capacitor hangs on first
+   through the nulling resistor with vout held at vss, so the precharge must put
+   2 pF x 0.63 V = 1.26 pC on it, 6 us at 200 nA. The bias generator itself needs about
+   1 us after en_bias at slow, and en_buf rises 2 us after en_bias, so first had reached
+   only 0.12 V of 0.63 V when en_buf rose, and the output overshot by 259 mV at slow (same
+   hand run). Ten units (2 uA) charge it within about 0.7 us. The first cut also left these
+   units on after en rose, which added 2 uA to the active current until MPQ was put in
+   their supply.
+
+The READY floor
+   With the wake monotonic, the floor was found by running the wake at each corner and
+   load and reading the smallest count at which VOUT is within 1 mV when READY rises
+   (settled_count): 12, 14 and 10 at tt, slow and fast with 5 pF, and 11, 13 and 10 with
+   10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``). The largest, 14, plus
+   two cycles gives the floor of 16, and the RTL raises every count below it (0 still
+   selects 25). At the floor READY rises 17.75 us after enable. The wake bench's third wake
+   runs at wake_cycles 1, which the floor raises, and seq_bench holds counts 15, 16 and 17.
+
+The wake at slow with 10 pF stopped on a timestep
+   With 10 pF the wake bench stopped at slow at 35.5 us, as en_bias rose in the second
+   wake ("timestep too small", trouble with node tn4, the strap of trim unit 4). The trim
+   straps were driven through 10 kOhm onto the bare gates of the trim units, a time
+   constant far below a picosecond, as the logic inputs had been before (Top level,
+   timestep too small at a clock edge). A maximum step of 10 ns in place of 20 ns stopped
+   earlier, at a clock edge at 15.5 us (hand run). With 50 fF of wire on each trim strap,
+   as on the static logic straps, the run completes, and the bench now has it; the other
+   corners' figures did not move (``signoff sim`` wake at tt, slow and fast).
+
+Operating points of the buffer benches
+   buffer_pm at slow fell back to a transient operating point, and its offset read -1.74 mV
+   at 5 pF and -0.84 mV at 10 pF where a converged point gives +0.06 mV. The benches that
+   start the buffer from an operating point (buffer_pm, noise, buffer_drive and the model's
+   buffer decks) now set a nodeset on every node of the bias generator and the buffer at
+   its running level, switch the transient fallback off (``optran 1 1 1 0 10u 0``), test
+   ``$sim_status`` after the point, and print op_converged. buffer_pm prints its phase
+   margin only when the point converged and the two loads' offsets agree within 0.1 mV.
+   Every corner converges, with offsets of 0.066, 0.062 and 0.078 mV at tt, slow and fast
+   and no shift between the loads (``signoff sim`` buffer_pm). The noise bench at slow had
+   also been taken about the fallback point: converged, it gives 65.1 uV rms at slow
+   against 46.8 uV before.
+
+A halved Miller capacitor no longer fails the margin
+   The planted fault of the buffer drew its Miller capacitor at half its area. With 2 pF,
+   half leaves 78.4 and 72.0 deg at tt with 5 and 10 pF, 79.3 and 73.4 at slow and 77.5 and
+   70.9 at fast, all above the 55 deg row (hand runs of buffer_pm on a patched copy). The
+   fault now draws the capacitor at a ninth of its area, 12 um by 12 um, about 0.2 pF: the
+   unity-gain frequency meets the output pole, and the margin falls to 44.7 and 32.3 deg at
+   tt (same runs).
+
+Offset against the enable kick
+   The offset of the 1 um by 2 um pair is 4.6 to 4.8 mV sigma over 200 fixed-seed samples at
+   tt (hand run of the buffer's operating point, seeds 1 to 200). Over 20 or 60 samples the
+   estimate moved between 4.1 and 5.7 mV with the order of the devices in the netlist,
+   because each seed's draws are handed to the devices in netlist order, so the pair was
+   sized on 200 samples. The kick onto VREF grew with the pair's area (0.30, 0.37, 0.40 and
+   0.63 mV at tt for channel lengths of 2, 2.5, 2.75 and 4 um, hand runs with VREF from a
+   gigaohm source on 1.97 pF), and the offset fell as its square root (4.17 mV at 2.5 um,
+   4.02 mV at 2.75 um, and 3.15 mV at 4 um over 60 samples). The pair is 1 um by 2.75 um,
+   the largest whose kick stays inside the 0.5 mV budget at every corner: vref_kick_mv is
+   0.404, 0.358 and 0.149 at tt, slow and fast (wake, 5 pF). C_VREF stays the devices' own
+   capacitance, about 1.97 pF, because the core's start-up at the slow corner cannot take
+   more. Over the 20 fixed-seed samples at tt the offset's sigma is 4.24 mV in the model's
+   buffer deck (model records) and 3.30 mV in the vout_tc bench, whose netlist holds the
+   same devices in another order.
 
 Top level
 ---------
+
+One bench at one corner judges every row of that bench
+   ``signoff sim signoff/elkora.toml wake --corner slow`` judges function_typical, which is
+   bound at tt only, and exits 1 on its 172.4 mV, because ``--corner`` replaces the corners
+   of every row, as ``signoff sim --help`` says. ``signoff run`` judges the row at tt alone.
 
 Sequencer ports in the wrong order
    The top level first listed the sequencer's supplies ahead of its signals. The netlist that
@@ -314,7 +438,7 @@ The setup figure of the flow is the bound on the asynchronous inputs
    the reference pin despite ``-ignore_clock_latency``. The worst clocked setup slack is
    798 ns, recovery 998.7 ns and removal 0.15 ns. The stock flow places its fillers after
    detailed routing, where the router's count does not see them, so ``flow/fill.tcl`` places
-   them before it. The router skips the LEF58_ENCLOSURE via rules (DRT-0349), so the GDS
+   them before it, as ``signoff help closing`` advises for fillers. The router skips the LEF58_ENCLOSURE via rules (DRT-0349), so the GDS
    also goes through the kit's KLayout deck (maximal set without density, one thread, about
    70 s), and drc_violations is the sum of the router's final count and the deck's items.
    Both were 0, and the whole script took about 2 minutes. OpenSTA leaves the arcs from a clear
@@ -378,11 +502,13 @@ pex, own netlist against the schematic                   match, 5.6 pF of wiring
 LVS against the schematic                                refused, see below (listed)      1 s
 LVS against a copy without the isolbox lines             match (hand run)                 32 s
 ``signoff extract``                                      21262 MOS instances              30 s
-``make layout-rules``                                    rules hold                       3 s
 =======================================================  ===============================  ======
 
 The checks are ``signoff run signoff/elkora_core.toml --only`` with the check's name, on one
-or two cores. The layout covers 64,640 um2 before the larger M3 (signoff figure
+or two cores. The latch-up tie distance (LU.b) and the spaces beside wide lines (M1.e and M1.f
+to M5.e and M5.f, TM2.bR) are rules of the kit's deck that this DRC runs: its reports declare
+each of them and hold no item (``--only drc``, front.lyrdb and back.lyrdb under
+``build/signoff/elkora_core/drc``), so the project keeps no rule script of its own. The layout covers 64,640 um2 before the larger M3 (signoff figure
 elkora_core.area_um2).
 
 Narrow fingers from Magic's generator
@@ -525,13 +651,12 @@ A layout slip in the trim units is refused before it is simulated
    schematic and in the layout drawn from it, and model_agreement catches it
    (``signoff run signoff/elkora.toml --only faults``).
 
-The buffer's enable transient overshoots
-   The model's settling time at tt is 2.73 us, and the buffer's own enable transient in the
-   same run settles within 1 mV in 4.73 us (model bench, tt, buffer_settle_us). The output
-   reaches 199 mV 1.0 us after enable, rises to about 440 mV at 2 us and is back within
-   1 mV at 4.7 us. The first stage and the Miller capacitor start from their power-down
-   levels, which a small-signal model with a slew limit does not hold. The wake rows are
-   judged on the transistors, where the output is settled long before 20 us, so the
-   overshoot stays and the model's settling time is given as an estimate. The whole circuit
-   shows the same overshoot, with a peak of 469, 519 and 414 mV at tt, slow and fast (wake,
-   last whole CI run), and the datasheet states it.
+The buffer's enable transient overshot
+   Before the first stage was precharged, the model's settling time at tt was 2.73 us and
+   the buffer's own enable transient in the same run settled within 1 mV in 4.73 us, after
+   rising to about 440 mV at 2 us (model bench, tt, buffer_settle_us). The first stage and
+   the Miller capacitor started from their power-down levels, which a small-signal model
+   with a slew limit does not hold. With the precharged first stage and the 2 pF Miller
+   capacitor the output rises without passing its final value, and the model's slew phase
+   and two-pole decay give 9.70 us against the transistors' 10.13 us at tt (``signoff sim
+   signoff/elkora.toml model --corner tt``).

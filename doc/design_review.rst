@@ -2,8 +2,9 @@ Design review
 =============
 
 The tables hold each finding of the architecture's design review, each case of the second
-review of the architecture, and each finding of the review of the first circuit and of the revised
-core, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
+review of the architecture, each finding of the review of the first circuit and of the revised
+core, and the findings of the review of the drawn core and the whole specification that are
+fixed so far, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
 ``signoff sim signoff/elkora.toml BENCH --corner CORNER``, on the schematic where the row says
 so and otherwise on the core's own extracted netlist. "Not run" means that no simulation of
 the case has been made yet.
@@ -81,9 +82,11 @@ Findings of the architecture review
      - minor
      - READY could rise with or before en_buf, and the wake bench put enable on a clock
        edge.
-     - Counts below 3 are raised to 3. The wake bench raises enable 250 ns after an edge.
-     - wake run at tt, slow and fast: READY 25.75 us after enable. The count cases of the
-       sequencer's bench are not built (listed).
+     - Counts below 3 were raised to 3, and since finding 21 counts below the floor of 16
+       are raised to it. The wake bench raises enable 250 ns after an edge.
+     - seq_bench with wake_cycles 0, 1, 2, 3, 15, 16, 17, 25 and 63, on the RTL and the gate
+       netlist: 0 failures. wake at tt, slow and fast, READY at the default count and at the
+       floor.
    * - 9
      - minor
      - Off-state leakage at ff and 70 C may exceed the 20 nA stretch row.
@@ -233,3 +236,97 @@ Findings of the review of the first circuit and of the revised core
        with a 5 nm strip of active.
      - ``make layout-fingers`` with the kit's DRC deck (design notes); the core's DRC in
        signoff/elkora_core.toml.
+
+Findings of the review of the drawn core and the whole specification
+--------------------------------------------------------------------
+
+Findings 21, 22, 24, 26, 31, 32 and 34 concern the buffer and the wake and are fixed below.
+Findings 23, 25, 27 to 30, 33, 35 and 36 are not fixed yet; core_startup at slow, the one of
+them that a row of the specification judges, stands in ``signoff/pending``. The wake runs
+are ``signoff sim signoff/elkora.toml wake --corner CORNER`` on the whole circuit with the
+extracted core, at 5 pF and at 10 pF (the bench's cload).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - serious
+     - READY could be programmed into the buffer's overshoot: counts down to 3 were
+       accepted, and at slow VOUT at READY was 443 mV at a count of 4.
+     - With the wake monotonic (finding 22), the smallest count at which VOUT is within 1 mV
+       at READY is 12, 14 and 10 at tt, slow and fast with 5 pF, and 11, 13 and 10 with
+       10 pF. The floor is 14 plus two cycles, 16, and the RTL raises counts below it (0
+       still selects 25). At the floor READY rises 17.75 us after enable.
+     - seq_bench with counts 15, 16 and 17 (the floor and both sides), RTL and gate netlist:
+       0 failures. The wake bench's third wake runs wake_cycles 1, raised to the floor: own
+       rows wake_ready_floor and wake_ready_floor_10p, at least 0 us at every corner
+       (figures in the README).
+   * - 22
+     - serious
+     - The buffer overshot at wake: the output stage's source charged the load while the
+       first stage and the Miller node sat at vss, and VOUT peaked at 469, 519 and 414 mV.
+     - The first stage and the Miller node are precharged in the bias-only window (finding
+       31), and the 2 pF Miller capacitor keeps the Miller slew at half the source limit at
+       10 pF (finding 32). The wake bench runs a first wake, a wake dropped during its
+       count and one 5 us later, and prints overshoot_mv. Sourcing and sinking limits and
+       the slew rate are in the datasheet (buffer_drive). The model's settling time now
+       follows the transistors (9.70 against 10.13 us at tt, model bench).
+     - Own rows wake_overshoot and wake_overshoot_10p, at most 1 mV: 0.00076, 0.00092 and
+       0.097 mV at tt, slow and fast with 5 pF, 0.0015, 0.00043 and 0.115 mV with 10 pF.
+       buffer_wake_overshoot, the buffer with its bias and level
+       shifters alone, at 5 and 10 pF: at most 0.0017 mV. The planted fault
+       precharge_clamped (the clamp on first held by en_b) is caught by it.
+   * - 24
+     - serious
+     - buffer_pm at slow was taken about ngspice's transient fallback point, with an offset
+       of -1.74 mV at 5 pF where a converged point gives +0.06 mV.
+     - Nodesets at the running levels on every node of the bias generator and the buffer,
+       the transient fallback switched off, and ``$sim_status`` tested; the margin is printed
+       only for a converged point whose two loads' offsets agree within 0.1 mV. The same
+       holds for noise, buffer_drive and the model's buffer decks.
+     - buffer_pm at tt, slow and fast: op_converged 1, offset 0.066, 0.062 and 0.078 mV at
+       both loads, phase margin 81.3, 82.0 and 80.8 deg at 10 pF (schematic).
+   * - 26
+     - serious
+     - The buffer's offset dominated the output's error (5.5 mV sigma against the core's
+       0.69 mV), and VOUT's TC was measured nowhere.
+     - The vout_tc bench sweeps VOUT and VREF over 0 to 70 C at the code best for VOUT,
+       buffer on, 5 pF. The input pair went from 1 um by 2 um to 1 um by 2.75 um (finding
+       34). The output-level trim that the review proposes is not built.
+     - Own rows vout_tc_trimmed (26.8, 89.4 and 12.9 ppm/C at tt, slow and fast, against
+       VREF's 26.7, 90.0 and 12.5) and vout_tc_mismatch (worst of 20 samples at tt,
+       29.8 ppm/C).
+   * - 31
+     - serious
+     - Withholding the second stage's source leaves the first stage without a level at the
+       first enable, and a hold in power-down drifts over the corners.
+     - Precharge of first and comp from MND, a diode copy of MN3 with 10 % less width,
+       while en_bias is high and en_buf low; vout held at vss by MN6 until en_buf. Ten bias
+       units feed it rather than one, because one unit charges the 2 pF Miller capacitor in
+       6 us against the 2 us window (design notes). Nothing conducts in power-down.
+     - wake_overshoot at the first wake and at the wake 5 us after a dropped one, every
+       corner; idd_power_down 0.263 nA at tt, 3.3 V (supply).
+   * - 32
+     - serious
+     - At 10 pF the class-A source slewed under the Miller slew, cutting MN3 off during the
+       rise.
+     - Miller capacitor of 2 pF (37 um by 37 um cmim): Miller slew 0.1 V/us against 0.15 to
+       0.27 V/us from the 1.5 to 2.7 uA source into 10 pF.
+     - buffer_pm at 10 pF: 81.3, 82.0 and 80.8 deg at tt, slow and fast (at least 70 by the
+       budget, 55 by the specification); wake_overshoot_10p.
+   * - 34
+     - serious
+     - The kick bound, the offset budget and a smaller C_VREF cannot all hold.
+     - C_VREF stays the devices' own capacitance (about 1.97 pF), since the core's start-up
+       at slow cannot take more, and the pair was grown to the largest area whose kick
+       stays under 0.5 mV at every corner: 1 um by 2.75 um, offset sigma 4.02 mV over 60
+       samples at tt (hand run). The shielding of inp belongs to the buffer's layout, which
+       is not drawn yet.
+     - wake vref_kick_mv 0.404, 0.358 and 0.149 mV at tt, slow and fast; offset sigma over
+       the 20 samples at tt 4.24 mV (model records).

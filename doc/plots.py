@@ -35,17 +35,17 @@ def values(path):
     return rows
 
 
-def simulate(bench):
+def simulate(bench, expected):
+    """Run folders of a bench at tt, by name; a folder also names a row's own conditions (tt_cload_10p)."""
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"signoff sim {bench} exited with {result.returncode}")
-    # the run folder also names a row's own conditions (tt_temp_27)
     runs = os.path.join(ROOT, "build", "signoff", f"elkora.sim.{bench}", "spec", bench)
-    found = [name for name in os.listdir(runs) if name == "tt" or name.startswith("tt_")]
-    if len(found) != 1:
-        raise measure.MeasureError(f"{runs} holds {len(found)} runs at tt, 1 expected")
-    return os.path.join(runs, found[0])
+    found = sorted(name for name in os.listdir(runs) if name == "tt" or name.startswith("tt_"))
+    if len(found) != expected:
+        raise measure.MeasureError(f"{runs} holds {len(found)} runs at tt, {expected} expected")
+    return {name: os.path.join(runs, name) for name in found}
 
 
 def figure_of(table, row, corner):
@@ -86,18 +86,27 @@ def output_over_supply(folder, table):
     fig.savefig(os.path.join(DOC, "vref_supply.png"), dpi=DPI)
 
 
-def wake_transient(folder, table):
-    columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "vref", "v(ready)", "v(enable)"])
-    time = [t * 1e6 for t in columns["time"]]
+# the wake bench's runs at tt and their loads
+WAKE_LOADS = {"tt": "5 pF", "tt_cload_10p": "10 pF"}
+
+
+def wake_transient(runs, table):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, height_ratios=[3, 1])
-    top.plot(time, [v * 1e3 for v in columns["v(vout)"]], label="vout")
-    top.plot(time, [v * 1e3 for v in columns["vref"]], label="vref")
+    for name, load in WAKE_LOADS.items():
+        if name not in runs:
+            raise measure.MeasureError(f"no wake run {name}")
+        columns = measure.read_columns(os.path.join(runs[name], "wake.dat"), ["v(vout)", "vref", "v(ready)", "v(enable)"])
+        time = [t * 1e6 for t in columns["time"]]
+        top.plot(time, [v * 1e3 for v in columns["v(vout)"]], label=f"vout, {load}")
+        if name == "tt":
+            top.plot(time, [v * 1e3 for v in columns["vref"]], label="vref", linestyle="--")
+            bottom.plot(time, columns["v(enable)"], label="enable")
+            bottom.plot(time, columns["v(ready)"], label="ready")
     top.set_ylabel("mV")
     top.legend(fontsize=8)
-    error = figure_of(table, "wake_settling", "tt")
-    top.set_title(f"wake at tt, code 16, 5 pF (error 20 us after enable {error:.3f} mV)", fontsize=9)
-    bottom.plot(time, columns["v(enable)"], label="enable")
-    bottom.plot(time, columns["v(ready)"], label="ready")
+    overshoot = max(figure_of(table, row, "tt") for row in ("wake_overshoot", "wake_overshoot_10p"))
+    top.set_title(f"wake at tt, code 16: a first wake, one dropped, one at the floor count "
+                  f"(overshoot at most {overshoot:.3f} mV)", fontsize=9)
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=8)
@@ -114,8 +123,8 @@ def main(argv):
         with open(os.path.join(DOC, "model_parameters.json")) as handle:
             records = json.load(handle)
         codes_over_temperature(records, table)
-        output_over_supply(simulate("core_ls"), table)
-        wake_transient(simulate("wake"), table)
+        output_over_supply(*simulate("core_ls", 1).values(), table)
+        wake_transient(simulate("wake", 2), table)
     except (measure.MeasureError, OSError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

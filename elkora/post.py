@@ -1,5 +1,6 @@
 """Figures from the files that a bench wrote: python3 -m elkora.post BENCH [FOLDER]."""
 
+import math
 import os
 import sys
 
@@ -67,6 +68,25 @@ def core_startup(folder):
     return {"settle_s": times[code], "settle_slowest_code": code}
 
 
+def _enables(time, enable):
+    """Rise and fall of each high level of enable; a level still high ends with the record."""
+    level = (max(enable) + min(enable)) / 2
+    spans, start = [], time[0]
+    while True:
+        try:
+            rise = measure.first_crossing(time, enable, level, rising=True, start=start)
+        except measure.MeasureError:
+            return spans
+        try:
+            fall = measure.first_crossing(time, enable, level, rising=False, start=rise)
+        except measure.MeasureError:
+            fall = time[-1]
+        spans.append((rise, fall))
+        if fall >= time[-1]:
+            return spans
+        start = fall
+
+
 # supply ramp of each record, in us
 RAMPS = {"bias_start_ramp_1u": 1, "bias_start_ramp_1m": 1000}
 
@@ -96,27 +116,12 @@ STARTED_CURRENT = 1e-9
 
 def bias_start(folder):
     columns = measure.read_columns(os.path.join(folder, "bias_start.dat"), ["v(en)", "i(vibias)"])
-    time, enable, current = columns["time"], columns["v(en)"], columns["i(vibias)"]
-    level = (max(enable) + min(enable)) / 2
-    rises, falls, start = [], [], time[0]
-    while True:
-        try:
-            rise = measure.first_crossing(time, enable, level, rising=True, start=start)
-        except measure.MeasureError:
-            break
-        rises.append(rise)
-        try:
-            fall = measure.first_crossing(time, enable, level, rising=False, start=rise)
-        except measure.MeasureError:
-            fall = time[-1]
-        falls.append(fall)
-        start = fall
-        if fall >= time[-1]:
-            break
-    if len(rises) < 2:
-        raise measure.MeasureError(f"{len(rises)} enables in the record, two needed")
+    time, current = columns["time"], columns["i(vibias)"]
+    spans = _enables(time, columns["v(en)"])
+    if len(spans) < 2:
+        raise measure.MeasureError(f"{len(spans)} enables in the record, two needed")
     starts, finals = {}, {}
-    for index, (rise, fall) in enumerate(zip(rises, falls)):
+    for index, (rise, fall) in enumerate(spans):
         # the disable edge disturbs the pin current, so the record ends where final is taken
         end = fall - (fall - rise) * 0.02
         window = [(t, i) for t, i in zip(time, current) if rise <= t <= end]
@@ -163,26 +168,141 @@ def levelshift(folder):
     }
 
 
+def _window(time, values, start, stop):
+    return [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+
+
+# the enable's falling edge disturbs the output, so a wake's final value is read this long before it
+BEFORE_FALL = 50e-9
+BEFORE_RISE = 0.1e-6
+CLOCK_PERIOD = 1e-6
+DEFAULT_COUNT = 25
+
+
+def _wake(time, vout, vref, ready, rise, fall, logic):
+    """Figures of one wake that runs until READY: final value with the kick taken out, settling."""
+    end = min(fall - BEFORE_FALL, time[-1])
+    ready_at = measure.first_crossing(time, ready, logic / 2, rising=True, start=rise)
+    if ready_at > end:
+        raise measure.MeasureError(f"READY does not rise in the wake from {rise:g} s")
+    before = measure.value_at(time, vref, rise - BEFORE_RISE)
+    kick = measure.value_at(time, vref, end) - before
+    last = measure.value_at(time, vout, end)
+    final = last - kick
+    window = _window(time, vout, rise, end)
+    if len(window) < 2:
+        raise measure.MeasureError(f"the wake from {rise:g} s holds {len(window)} points")
+    settled = measure.settle_time(*zip(*window), final, 1e-3) + window[0][0]
+    return {"final": final, "last": last, "kick": kick, "ready": ready_at, "settled": settled, "end": end}
+
+
+def _overshoots(time, vout, spans, targets):
+    """Peak of the output above its settled value in each wake, numbered from 1."""
+    overshoot = {}
+    for index, ((start, stop), target) in enumerate(zip(spans, targets)):
+        window = _window(time, vout, start, stop)
+        if not window:
+            raise measure.MeasureError(f"enable {index + 1} holds no point")
+        overshoot[index + 1] = max(volts for _, volts in window) - target
+    return overshoot
+
+
 def wake(folder):
     columns = measure.read_columns(os.path.join(folder, "wake.dat"), ["v(vout)", "vref", "v(ready)", "v(enable)"])
     time = columns["time"]
-    vout, vref = columns["v(vout)"], columns["vref"]
+    vout, vref, ready = columns["v(vout)"], columns["vref"], columns["v(ready)"]
     logic = max(columns["v(enable)"])
-    enable = measure.first_crossing(time, columns["v(enable)"], logic / 2, rising=True)
-    ready = measure.first_crossing(time, columns["v(ready)"], logic / 2, rising=True, start=enable)
-    before = measure.value_at(time, vref, enable - 0.1e-6)
-    # the reference's shift from its value before enable, taken out of the buffer's final value
-    kick = vref[-1] - before
-    final = vout[-1] - kick
-    error = measure.value_at(time, vout, enable + 20e-6) - final
-    settled = enable + measure.settle_time(time, vout, final, 1e-3, start=enable)
+    spans = _enables(time, columns["v(enable)"])
+    if len(spans) != 3:
+        raise measure.MeasureError(f"{len(spans)} enables in the record, three needed")
+
+    # the first wake at the default count, the second dropped during its count, the third at the floor
+    first = _wake(time, vout, vref, ready, *spans[0], logic)
+    third = _wake(time, vout, vref, ready, *spans[2], logic)
+    rise = spans[0][0]
+    error = measure.value_at(time, vout, rise + 20e-6) - first["final"]
+
+    # the dropped wake is judged against the final value of the next
+    overshoot = _overshoots(time, vout, spans, (first["last"], third["last"], third["last"]))
+    worst = measure.worst(overshoot)
+
+    # count at which READY would rise just after the first wake settled, from the default count's edge
+    settled_count = math.ceil((first["settled"] - first["ready"]) / CLOCK_PERIOD + DEFAULT_COUNT)
     return {
         "settle_error_mv": abs(error) * 1e3,
-        "ready_margin_us": (ready - settled) * 1e6,
-        "vout_mv": final * 1e3,
-        "vref_kick_mv": abs(kick) * 1e3,
-        "settle_us": (settled - enable) * 1e6,
-        "ready_us": (ready - enable) * 1e6,
+        "ready_margin_us": (first["ready"] - first["settled"]) * 1e6,
+        "vout_mv": first["final"] * 1e3,
+        "vref_kick_mv": abs(first["kick"]) * 1e3,
+        "settle_us": (first["settled"] - rise) * 1e6,
+        "ready_us": (first["ready"] - rise) * 1e6,
+        "overshoot_mv": overshoot[worst] * 1e3,
+        "overshoot_worst_wake": worst,
+        "settled_count": settled_count,
+        "floor_margin_us": (third["ready"] - third["settled"]) * 1e6,
+        "floor_ready_us": (third["ready"] - spans[2][0]) * 1e6,
+    }
+
+
+def buffer_wake(folder):
+    columns = measure.read_columns(os.path.join(folder, "buffer_wake.dat"), ["v(vout)", "v(en_bias_d)"])
+    time, vout = columns["time"], columns["v(vout)"]
+    spans = _enables(time, columns["v(en_bias_d)"])
+    if len(spans) != 3:
+        raise measure.MeasureError(f"{len(spans)} enables in the record, three needed")
+    ends = [min(fall - BEFORE_FALL, time[-1]) for _, fall in spans]
+    finals = [measure.value_at(time, vout, end) for end in ends]
+    overshoot = _overshoots(time, vout, spans, (finals[0], finals[2], finals[2]))
+    worst = measure.worst(overshoot)
+    settle = {}
+    for index in (0, 2):
+        window = _window(time, vout, spans[index][0], ends[index])
+        settle[index + 1] = measure.settle_time(*zip(*window), finals[index], 1e-3) + window[0][0] - spans[index][0]
+    slowest = measure.worst(settle)
+    return {
+        "overshoot_mv": overshoot[worst] * 1e3,
+        "overshoot_worst_wake": worst,
+        "settle_us": settle[slowest] * 1e6,
+        "settle_slowest_wake": slowest,
+    }
+
+
+# the sweep of the vout_tc bench, 0 to 70 C in 5 C steps
+SWEEP_TEMPS = [5.0 * step for step in range(15)]
+
+# A buffer whose bias loop sits at zero current, or whose output stage is stuck, leaves VOUT far
+# from VREF, so a point further apart than this fails the record instead of giving a figure.
+OFFSET_LIMIT = 0.05
+
+
+def _vout_curves(folder):
+    vref, vout = {}, {}
+    for code in CODES:
+        path = os.path.join(folder, f"vout_tc_{code}")
+        columns = measure.read_columns(path, ["v(vref)", "v(vout)"])
+        rows = sorted(zip(columns[next(iter(columns))], columns["v(vref)"], columns["v(vout)"]))
+        temps = [row[0] for row in rows]
+        if len(temps) != len(SWEEP_TEMPS) or any(abs(t - want) > 1e-6 for t, want in zip(temps, SWEEP_TEMPS)):
+            raise measure.MeasureError(f"{path}: the sweep does not cover 0 to 70 C in 5 C steps")
+        apart = max(abs(out - ref) for _, ref, out in rows)
+        if apart > OFFSET_LIMIT:
+            raise measure.MeasureError(f"{path}: VOUT lies {apart * 1e3:.1f} mV from VREF, so the buffer is not running")
+        vref[code] = (temps, [row[1] for row in rows])
+        vout[code] = (temps, [row[2] for row in rows])
+    return vref, vout
+
+
+def vout_tc(folder):
+    vref, vout = _vout_curves(folder)
+    out_tc = {code: measure.box_tc_ppm(*curve) for code, curve in vout.items()}
+    ref_tc = {code: measure.box_tc_ppm(*curve) for code, curve in vref.items()}
+    code, ref_code = measure.best(out_tc), measure.best(ref_tc)
+    offset = measure.value_at(*vout[code], 27) - measure.value_at(*vref[code], 27)
+    return {
+        "vout_tc_ppm": out_tc[code],
+        "vout_best_code": code,
+        "vref_tc_ppm": ref_tc[ref_code],
+        "vref_best_code": ref_code,
+        "offset_mv": offset * 1e3,
     }
 
 
@@ -194,6 +314,8 @@ BENCHES = {
     "bias_start": bias_start,
     "levelshift": levelshift,
     "wake": wake,
+    "buffer_wake": buffer_wake,
+    "vout_tc": vout_tc,
 }
 
 

@@ -17,7 +17,7 @@ Xshift_bias vddd vdda vss en_bias_d en_bias en_bias_b elkora_levelshift
 Xshift_buf vddd vdda vss en_buf_d en_buf en_buf_b elkora_levelshift
 
 Xbias vdda vss en_bias en_bias_b nbias elkora_bias
-Xbuf vdda vss en_buf en_buf_b nbias vref vout elkora_buffer
+Xbuf vdda vss en_bias en_bias_b en_buf en_buf_b nbias vref vout elkora_buffer
 
 * wire estimates
 CWREF vref vss 10f

@@ -194,20 +194,31 @@ def test_bias_start_fails_on_a_bad_ramp_record(tmp_path, damage):
     assert post.main(["post", "bias_start", str(tmp_path)]) == 1
 
 
-def wake_record(path, kick, tau, ready_at):
+# three wakes: enable high from 5 to 40 us, 42 to 48 us (dropped during its count) and 53 to 80 us;
+# the buffer starts 2 us after each rise and vout rises to vref + 1 mV, with a bump where asked
+WAKES = ((5e-6, 40e-6), (42e-6, 48e-6), (53e-6, 80e-6))
+BUMP_DELAYS = (15e-6, 1.5e-6, 15e-6)
+
+
+def wake_record(path, kick, tau, ready_at, floor_ready_at=75e-6, bumps=(0.0, 0.0, 0.0), enables=WAKES):
     rows = []
-    for index in range(6001):
+    for index in range(8001):
         t = index * 10e-9
-        enable = 1.2 if t >= 5e-6 else 0.0
-        vref = 0.2 + (kick if t >= 5e-6 else 0.0)
-        vout = 0.0 if t < 7e-6 else vref + 0.001 - (vref + 0.001) * math.exp(-(t - 7e-6) / tau)
-        ready = 1.2 if t >= ready_at else 0.0
+        span = next((number for number, (rise, fall) in enumerate(enables) if rise <= t < fall), None)
+        enable = 0.0 if span is None else 1.2
+        vref = 0.2 + (0.0 if span is None else kick)
+        vout = 0.0
+        if span is not None and t >= enables[span][0] + 2e-6:
+            start = enables[span][0] + 2e-6
+            vout = (vref + 0.001) * (1 - math.exp(-(t - start) / tau))
+            vout += bumps[span] * math.exp(-(((t - start - BUMP_DELAYS[span]) / 0.2e-6) ** 2))
+        ready = 1.2 if (span == 0 and t >= ready_at) or (span == 2 and t >= floor_ready_at) else 0.0
         rows.append((t, vout, vref, ready, enable))
     write(path, ["time", "v(vout)", "vref", "v(ready)", "v(enable)"], rows)
 
 
 def test_wake_figures(tmp_path):
-    wake_record(tmp_path / "wake.dat", 0.0004, 1e-6, 35e-6)
+    wake_record(tmp_path / "wake.dat", 0.0004, 1e-6, 30.2e-6)
     figures = post.wake(str(tmp_path))
     # final is vout(late) - vref(late) + vref before enable: 201 mV, kick included as error
     assert figures["vout_mv"] == pytest.approx(201.0, abs=1e-3)
@@ -215,12 +226,110 @@ def test_wake_figures(tmp_path):
     assert figures["settle_error_mv"] == pytest.approx(0.4, abs=1e-3)
     settle = 2e-6 + 1e-6 * math.log(0.2014 / 0.0014)
     assert figures["settle_us"] == pytest.approx(settle * 1e6, rel=1e-2)
-    assert figures["ready_margin_us"] == pytest.approx(30.0 - settle * 1e6, rel=1e-2)
+    assert figures["ready_margin_us"] == pytest.approx(25.2 - settle * 1e6, rel=1e-2)
+    assert figures["floor_margin_us"] == pytest.approx(22.0 - settle * 1e6, rel=1e-2)
+    assert figures["floor_ready_us"] == pytest.approx(22.0, rel=1e-3)
+    # settled 6.97 us after a rise whose default count of 25 ends 25.2 us after it
+    assert figures["settled_count"] == 7
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bumps,worst", [((0.005, 0.0, 0.002), 1), ((0.002, 0.0, 0.005), 3)])
+def test_wake_takes_the_largest_overshoot(tmp_path, bumps, worst):
+    wake_record(tmp_path / "wake.dat", 0.0, 1e-6, 35e-6, bumps=bumps)
+    figures = post.wake(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["overshoot_worst_wake"] == worst
+
+
+def test_wake_judges_the_dropped_wake_against_the_next_final(tmp_path):
+    # 1.5 us into the dropped wake vout is 44.8 mV short of final, so a 60 mV bump passes it by 15.2 mV
+    wake_record(tmp_path / "wake.dat", 0.0, 1e-6, 35e-6, bumps=(0.0, 0.060, 0.0))
+    figures = post.wake(str(tmp_path))
+    assert figures["overshoot_worst_wake"] == 2
+    assert figures["overshoot_mv"] == pytest.approx(60.0 - 201.0 * math.exp(-1.5), abs=0.5)
 
 
 def test_wake_ready_before_settling_is_negative(tmp_path):
-    wake_record(tmp_path / "wake.dat", 0.0, 3e-6, 10e-6)
-    assert post.wake(str(tmp_path))["ready_margin_us"] < 0
+    wake_record(tmp_path / "wake.dat", 0.0, 3e-6, 10e-6, floor_ready_at=58e-6)
+    figures = post.wake(str(tmp_path))
+    assert figures["ready_margin_us"] < 0
+    assert figures["floor_margin_us"] < 0
+
+
+@pytest.mark.parametrize("case", ["two enables", "no floor ready", "garbled"])
+def test_wake_fails_on_a_broken_record(tmp_path, case):
+    path = tmp_path / "wake.dat"
+    if case == "two enables":
+        wake_record(path, 0.0, 1e-6, 35e-6, enables=WAKES[:2])
+    elif case == "no floor ready":
+        wake_record(path, 0.0, 1e-6, 35e-6, floor_ready_at=90e-6)
+    else:
+        wake_record(path, 0.0, 1e-6, 35e-6)
+        path.write_text(path.read_text().replace("e-05", "e-O5", 1))
+    with pytest.raises(measure.MeasureError):
+        post.wake(str(tmp_path))
+
+
+def buffer_wake_record(path, tau, bumps=(0.0, 0.0, 0.0), enables=WAKES):
+    """The buffer alone: vout rises to 200 mV from 2 us after each bias enable, with a bump where asked."""
+    rows = []
+    for index in range(8001):
+        t = index * 10e-9
+        span = next((number for number, (rise, fall) in enumerate(enables) if rise <= t < fall), None)
+        vout = 0.0
+        if span is not None and t >= enables[span][0] + 2e-6:
+            start = enables[span][0] + 2e-6
+            vout = 0.2 * (1 - math.exp(-(t - start) / tau))
+            vout += bumps[span] * math.exp(-(((t - start - BUMP_DELAYS[span]) / 0.2e-6) ** 2))
+        rows.append((t, vout, 0.0 if span is None else 1.8))
+    write(path, ["time", "v(vout)", "v(en_bias_d)"], rows)
+
+
+def test_buffer_wake_figures(tmp_path):
+    buffer_wake_record(tmp_path / "buffer_wake.dat", 1e-6)
+    figures = post.buffer_wake(str(tmp_path))
+    # within 1 mV of 200 mV once exp(-t / tau) falls to 1/200, 2 us after the enable
+    assert figures["settle_us"] == pytest.approx(2.0 + math.log(200.0), rel=1e-2)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bumps,worst", [((0.004, 0.0, 0.001), 1), ((0.001, 0.0, 0.004), 3)])
+def test_buffer_wake_takes_the_largest_overshoot(tmp_path, bumps, worst):
+    buffer_wake_record(tmp_path / "buffer_wake.dat", 1e-6, bumps=bumps)
+    figures = post.buffer_wake(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["overshoot_worst_wake"] == worst
+
+
+@pytest.mark.parametrize("taus,slowest", [((2e-6, 1e-6), 1), ((1e-6, 2e-6), 3)])
+def test_buffer_wake_takes_the_slower_settling(tmp_path, taus, slowest):
+    # the first wake with one time constant, the other two with the second
+    rows_first, rows_rest = tmp_path / "first", tmp_path / "rest"
+    rows_first.mkdir()
+    rows_rest.mkdir()
+    buffer_wake_record(rows_first / "buffer_wake.dat", taus[0])
+    buffer_wake_record(rows_rest / "buffer_wake.dat", taus[1])
+    first = (rows_first / "buffer_wake.dat").read_text().splitlines()
+    rest = (rows_rest / "buffer_wake.dat").read_text().splitlines()
+    # rows up to 41 us are the first wake's (row 0 is the header, one row each 10 ns)
+    merged = first[:4101] + rest[4101:]
+    (tmp_path / "buffer_wake.dat").write_text("\n".join(merged) + "\n")
+    figures = post.buffer_wake(str(tmp_path))
+    assert figures["settle_slowest_wake"] == slowest
+    assert figures["settle_us"] == pytest.approx(2.0 + 2.0 * math.log(200.0), rel=1e-2)
+
+
+@pytest.mark.parametrize("case", ["two enables", "garbled", "missing"])
+def test_buffer_wake_fails_on_a_broken_record(tmp_path, case):
+    path = tmp_path / "buffer_wake.dat"
+    if case == "two enables":
+        buffer_wake_record(path, 1e-6, enables=WAKES[:2])
+    elif case == "garbled":
+        buffer_wake_record(path, 1e-6)
+        path.write_text(path.read_text().replace("e-05", "e-O5", 1))
+    with pytest.raises((measure.MeasureError, OSError)):
+        post.buffer_wake(str(tmp_path))
 
 
 def test_main_fails_on_a_missing_record(tmp_path, capsys):
@@ -261,3 +370,58 @@ def test_levelshift_fails_when_the_output_never_falls(tmp_path):
     levelshift_record(tmp_path / "levelshift.dat", 5, 4000, 16e-12, 37e-12)
     with pytest.raises(measure.MeasureError):
         post.levelshift(str(tmp_path))
+
+
+def vout_records(folder, out_flat, ref_flat):
+    # VOUT sits 1 mV + 0.1 mV a code above VREF at 27 C; each flattest code keeps a known slope
+    for code in range(32):
+        ref_slope = (abs(code - ref_flat) + 1) * 1e-6
+        out_slope = (abs(code - out_flat) + 2) * 1e-6
+        offset = 1e-3 + code * 1e-4
+        rows = [(t, 0.2 + ref_slope * (t - 27), 0.2 + offset + out_slope * (t - 27)) for t in temps()]
+        # the bench sweeps from 70 C down
+        write(folder / f"vout_tc_{code}", ["temp-sweep", "v(vref)", "v(vout)"], rows[::-1])
+
+
+@pytest.mark.parametrize("out_flat,ref_flat", [(7, 20), (20, 7)])
+def test_vout_tc_picks_each_best_code(tmp_path, out_flat, ref_flat):
+    vout_records(tmp_path, out_flat, ref_flat)
+    figures = post.vout_tc(str(tmp_path))
+    assert figures["vout_best_code"] == out_flat
+    assert figures["vref_best_code"] == ref_flat
+    offset = 1e-3 + out_flat * 1e-4
+    # 2 uV/C over the span around a mean of VOUT at 35 C
+    assert figures["vout_tc_ppm"] == pytest.approx(2e-6 / (0.2 + offset + 2e-6 * 8) * 1e6, rel=1e-6)
+    assert figures["vref_tc_ppm"] == pytest.approx(1e-6 / (0.2 + 1e-6 * 8) * 1e6, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_vout_tc_needs_every_code(tmp_path):
+    vout_records(tmp_path, 7, 20)
+    (tmp_path / "vout_tc_31").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.vout_tc(str(tmp_path))
+    assert post.main(["post", "vout_tc", str(tmp_path)]) == 1
+
+
+def test_vout_tc_fails_on_a_garbled_record(tmp_path):
+    vout_records(tmp_path, 7, 20)
+    path = tmp_path / "vout_tc_12"
+    path.write_text(path.read_text().replace("e-01", "e-0l", 1))
+    with pytest.raises(measure.MeasureError):
+        post.vout_tc(str(tmp_path))
+
+
+def test_vout_tc_fails_on_a_sweep_that_stopped(tmp_path):
+    vout_records(tmp_path, 7, 20)
+    write(tmp_path / "vout_tc_3", ["temp-sweep", "v(vref)", "v(vout)"], [(t, 0.2, 0.2) for t in (70.0, 65.0, 60.0)])
+    with pytest.raises(measure.MeasureError, match="5 C steps"):
+        post.vout_tc(str(tmp_path))
+
+
+def test_vout_tc_fails_when_the_buffer_is_not_running(tmp_path):
+    vout_records(tmp_path, 7, 20)
+    rows = [(t, 0.2, 0.2 if t < 50 else 0.01) for t in temps()]
+    write(tmp_path / "vout_tc_5", ["temp-sweep", "v(vref)", "v(vout)"], rows)
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.vout_tc(str(tmp_path))

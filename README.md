@@ -3,7 +3,8 @@
 Elkora is a picowatt voltage reference hard macro on IHP SG13G2 for the always-on domain of
 IoT sensor chips. A core built only of sg13_hv_pmos transistors holds VREF near 190 mV on a
 few hundred picoamperes. A two-stage Miller buffer, enabled only around a measurement, drives
-VOUT into 5 pF and is stable to 10 pF. A sequencer on the 1.2 V logic supply enables the bias
+VOUT into 5 pF and is stable to 10 pF; its first stage is precharged while the bias generator
+starts, so VOUT rises to its value without overshoot. A sequencer on the 1.2 V logic supply enables the bias
 generator, then the buffer, and raises READY after a count set on pins.
 
 ```
@@ -44,9 +45,9 @@ The figures come from the last whole run of `.ci/run` in a clean clone, which ru
 extracted netlist, and the bias generator, buffer and level shifters from their schematics;
 signoff's own table of the first run names the whole run as schematic, although its netlists
 folder holds the core's extracted netlist. So every core figure (core_tc, core_ls,
-core_startup) is extracted, and the figures of the whole circuit (wake, supply, noise) carry
-the extracted core with the other blocks as schematics. bias_start, buffer_pm and levelshift
-are schematic. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, wcs passives) and fast
+core_startup) is extracted, and the figures of the whole circuit (wake, supply, noise,
+vout_tc) carry the extracted core with the other blocks as schematics. bias_start, buffer_pm,
+buffer_wake, buffer_drive and levelshift are schematic. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, wcs passives) and fast
 (ff, 3.3 V, 70 C, bcs passives); a row's own supply or temperature, where it has one, replaces
 the corner's. One bench at one corner is rerun with
 `signoff sim signoff/elkora.toml BENCH --corner CORNER` (add `--schematic` for the core's
@@ -59,24 +60,31 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
 | idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.263 | | | met |
 | idd_active | supply, 3.3 V | whole | at most 4 uA | 2.85 | | | met |
-| wake_settling | wake | whole | at most 1 mV | 0.305 | 0.279 | 0.148 | met |
-| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 70.4 | 72.0 | 68.9 | met |
+| wake_settling | wake | whole | at most 1 mV | 0.386 | 0.246 | 0.217 | met |
+| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 81.3 | 82.0 | 80.8 | met |
 | core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
-| wake_ready | wake | whole | at least 0 us | 18.2 | 15.9 | 19.4 | met |
+| wake_ready | wake | whole | at least 0 us | 13.5 | 11.4 | 15.5 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
-| bias_startup | bias_start | schematic | at most 5 us | 2.53 | 2.68 | 2.34 | met |
+| bias_startup | bias_start | schematic | at most 5 us | 2.01 | 2.01 | 2.01 | met |
 | model_agreement | model | extracted and model | at most 1 mV | 0.086 | | | met |
 | sequencer_bench | seq_bench | RTL and gates | 0 failures | 0 | | | met |
 | sequencer_routing | seq_flow | routed | 0 violations | 0 | | | met |
 | sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.18 | | | met |
 | sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.108 | | | met |
 | idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.5 | met |
-| noise (stretch) | noise | whole | at most 60 uV | 58.3 | 69.9 | 61.1 | missed at slow and fast |
+| noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.1 | 54.5 | missed at slow |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
 | idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.919 | | | met |
 | solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
 | well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
-| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.58 | 1.43 | 1.51 | met |
+| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.57 | 1.51 | met |
+| wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00076 | 0.00092 | 0.097 | met |
+| wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.0015 | 0.00043 | 0.115 | met |
+| buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00036 | 0.0017 | 0.0013 | met |
+| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 5.10 | 3.41 | 6.89 | met |
+| wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.63 | 3.96 | 7.37 | met |
+| vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.8 (code 9) | 89.4 (code 31) | 12.9 (code 5) | met |
+| vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.8 worst | | | met |
 
 In the netlist column, extracted is the core's own extracted netlist, whole is the whole circuit
 with the extracted core and the other blocks as schematics, and schematic is a block's
@@ -94,9 +102,15 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | VREF at the best code (mV), extracted core | core_tc | 198.9 | 165.1 | 222.6 |
 | TC at code 16, untrimmed (ppm/C), extracted core | core_tc | 87.1 | 144.7 | 123.6 |
 | buffered output at code 16 (mV) | wake | 193.8 | 172.4 | 213.7 |
-| enable kick on VREF (mV) | wake | 0.299 | 0.277 | 0.082 |
-| output settled after enable (us) | wake | 8.5 | 10.8 | 7.4 |
+| enable kick on VREF (mV) | wake | 0.404 | 0.358 | 0.149 |
+| output within 1 mV after enable, 5 pF (us) | wake | 13.3 | 15.3 | 11.3 |
+| output error 20 us after enable, 10 pF (mV) | wake | 0.398 | 0.298 | 0.218 |
+| smallest count settled at READY, 5 pF and 10 pF | wake | 12, 11 | 14, 13 | 10, 10 |
+| buffer source and sink current, 10 pF (uA) | buffer_drive | 1.90, 597 | 1.51, 444 | 2.67, 1217 |
+| buffer rise rate, 100 mV step, 10 pF (V/us) | buffer_drive | 0.0235 | 0.0188 | 0.0302 |
+| buffer offset without mismatch (mV) | buffer_pm | 0.066 | 0.062 | 0.078 |
 | bias current (uA) | bias_start | 0.201 | 0.163 | 0.276 |
+| VREF's TC at VOUT's best code (ppm/C) | vout_tc | 26.7 | 90.0 | 12.5 |
 
 The core's schematic and its extracted netlist agree within 1.3 ppm/C on tc_trimmed and within
 0.1 mV on VREF at the three corners (`signoff sim` with and without `--schematic`); the extracted core starts more slowly, because its wiring
@@ -115,7 +129,7 @@ corners outside CI are in `doc/crossings.rst` (`make crossings`).
 | clk | vddd | 1 MHz clock |
 | rst_n | vddd | asynchronous reset, active low |
 | enable | vddd | wake request, held high for the whole measurement |
-| wake_cycles[5:0] | vddd, static | READY delay in clock cycles from the edge that sees enable, 0 selects 25 and values below 3 count as 3 |
+| wake_cycles[5:0] | vddd, static | READY delay in clock cycles from the edge that sees enable, 0 selects 25 and values below 16 count as 16 |
 | ready | vddd | output valid |
 
 The edge that sees enable is the second rising edge of clk with rst_n and enable high, because
@@ -153,8 +167,7 @@ Verilog netlists to `build/`. `make seq-bench` runs the sequencer's self-checkin
 Icarus on the RTL and on the gate netlist, and `make seq-flow` takes the sequencer through the
 kit's stock OpenROAD flow to a routed GDS under `build/seq_flow/` and times it at the slow and
 fast Liberty corners. `make layout` draws the core and writes its GDS and own extracted netlist,
-`make layout-plot` redraws `doc/layout.png`, and `make layout-rules` measures the latch-up tie
-distance and the wide-line metal spaces on the GDS. `make model-records` runs the model bench at
+and `make layout-plot` redraws `doc/layout.png`. `make model-records` runs the model bench at
 the three corners and over 20 mismatch samples and writes `doc/model_records.rst` with the
 model's curves and parameters, and `make plots` redraws the datasheet's curves from them and from
 the last whole run. `.ci/run` installs what the checks use and then runs `make test`. The
@@ -169,6 +182,6 @@ Python that has klayout.
 | elkora/ | measurements read from bench records, the model, the sequencer bench's command |
 | signoff/ | locked limits, configuration, open items |
 | tests/ | unit tests, their cases, planted faults |
-| layout/ | the core's Magic script, its extraction and netlist writer, the layout plot and rule scripts |
+| layout/ | the core's Magic script, its extraction and netlist writer, the layout plot script |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | doc/ | datasheet, design notes, the review table, the crossing runs, the model's records and the plots with their script |
