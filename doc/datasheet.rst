@@ -78,8 +78,8 @@ a dropped one is as clean as the first.
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
-violation (the router's count and the kit's KLayout deck), with 9.18 ns of setup slack and
-0.108 ns of hold slack, recovery and removal included, at the slow and fast Liberty corners
+violation (the router's count and the kit's KLayout deck), with 9.16 ns of setup slack and
+0.110 ns of hold slack, recovery and removal included, at the slow and fast Liberty corners
 with a 5 % derate (seq_flow).
 
 Electrical characteristics
@@ -93,7 +93,8 @@ is the whole circuit with the extracted core and the other blocks as schematics,
 is a block's schematic, and model is the Python model (``elkora/model.py``) fitted to that
 run. Every figure is from ``signoff run signoff/elkora.toml`` in the last whole CI run, or
 from ``make model-records`` (written to ``doc/model_records.rst``) where the run column says
-records.
+records. The buffer_drive bench binds no row, so CI does not run it; its figures are from
+``signoff sim signoff/elkora.toml buffer_drive --corner CORNER`` on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +183,7 @@ records.
    * - vdda current, power-down
      - tt, 27 C, 3.3 V
      -
-     - 0.263
+     - 0.265
      -
      - nA
      - whole
@@ -198,7 +199,7 @@ records.
    * - vdda current, vddd absent
      - tt, 27 C, 3.3 V
      -
-     - 0.919
+     - 0.921
      -
      - nA
      - whole
@@ -206,7 +207,7 @@ records.
    * - vdda current, active
      - tt, 27 C, 3.3 V
      -
-     - 2.85
+     - 2.76
      -
      - uA
      - whole
@@ -383,7 +384,7 @@ records.
      - 1 ms vdda ramp, codes 0, 16, 31
      - 0.0016
      - 0.025
-     - 0.837
+     - 0.838
      - s
      - extracted
      - core_startup
@@ -419,8 +420,8 @@ buffer's offset spread (4.24 mV sigma) is six times the core's (0.69 mV sigma at
 VOUT's temperature coefficient lies within 0.6 ppm/C of VREF's at every corner (vout_tc, at
 the code best for VOUT), so the buffer adds an offset but little drift. The rise
 and fall rates are those of the loop's own bandwidth on a 100 mV step: the Miller slew
-limit, the 200 nA tail into 2 pF, is 0.1 V/us, and the source limit into 10 pF is 0.15 to
-0.27 V/us.
+limit, the 200 nA tail into 2 pF, is 0.1 V/us, and the source limit into 10 pF is 0.18 to
+0.32 V/us.
 
 Trim
 ----

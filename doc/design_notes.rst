@@ -93,7 +93,8 @@ The core's operating points followed the order of the netlist
    second at every corner. solver_shift_mv is then 0.0006, 0.0118 and 0.00001 mV and
    well_shift_mv 0.0072, 0.0102 and 0.0199 mV at tt, slow and fast, tc_trimmed 26.7, 99.3
    and 12.5 ppm/C as before, and vref_error_mv 0.086 at tt (``signoff sim`` core_tc and
-   model). The kit's own ngspice start-up file warns that KLU does not suit every
+   model). ``signoff run`` notes of core_tc that an operating point converged only by
+   ngspice's transient fallback; those are these two deliberate long transients. The kit's own ngspice start-up file warns that KLU does not suit every
    simulation, and ngspice 45 runs no .noise under it, so the noise decks keep Sparse with a
    relative pivot threshold of 0.1: with the default, Newton cycled by 0.1 mV on the core's
    replica-well node at one mismatch sample (model records, sample 3). Whether a supply
@@ -265,24 +266,46 @@ The buffer overshot at every wake
 
    The first stage is now precharged while the bias generator runs and the buffer is still
    off (bias_en high, en low), so the buffer takes bias_en as well. MND, a copy of MN3 with
-   10 % less width, is fed by MPP, ten units of the bias line, and MNS passes its level to
-   first. MN3 then sits about 3 mV (n VT ln(60/54)) above the level at which it sinks the
-   source's current, so it holds vout at vss when en releases the output, and the first
-   stage walks the output up at the Miller slew rate. The clamp on first (MN5) follows
+   10 % less width, is fed by MPP, as many units of the bias line as the output source MP4,
+   and MNS passes its level to first. MN3 then sits about 3 mV (n VT ln(60/54)) above the
+   level at which it sinks the source's current, so it holds vout at vss when en releases
+   the output, and the first stage walks the output up. The clamp on first (MN5) follows
    bias_en, so it lets the precharge act. The tail and the output source take their supply
    through MPS, which en closes, so neither draws current in the precharge window, and MPQ
-   cuts the precharge current once en rises. The Miller capacitor is 2 pF, which keeps the
-   Miller slew (0.1 V/us) at half of what the 2 uA source gives 10 pF, so MN3 conducts
-   through the whole rise at 10 pF. In power-down every one of these devices is off.
+   cuts the precharge current once en rises. The Miller capacitor is 2 pF, and the Miller
+   slew stays under half of what the source gives 10 pF (below), so MN3 conducts through
+   the whole rise at 10 pF. In power-down every one of these devices is off.
 
    The wake bench now runs three wakes: the first at the default count, a second dropped
    6 us after enable, and a third 5 us after the drop at the floor count. overshoot_mv is
-   the largest peak of VOUT above its settled value after any en_buf. It is 0.00076,
-   0.00092 and 0.097 mV at tt, slow and fast with 5 pF, and 0.0015 and 0.115 mV at tt and
-   fast with 10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``, whole circuit
-   with the extracted core). At fast the peak is the core's own approach to its level after
-   the kick, not the buffer: the buffer with a fixed VREF (buffer_wake) peaks 0.0010 and
-   0.0013 mV at fast.
+   the largest peak of VOUT above its settled value after any en_buf. It is 0.00056, 0.0011 and
+   0.093 mV at tt, slow and fast with 5 pF, and 0.0011, 0.00064 and 0.107 mV with 10 pF (``signoff sim
+   signoff/elkora.toml wake --corner CORNER``, whole circuit with the extracted core). At
+   fast the peak is the core's own approach to its level after the kick, not the buffer:
+   the buffer with a fixed VREF (buffer_wake) peaks 0.0009 and 0.0011 mV at fast.
+
+   In the first 0.3 us after en_buf the output rises by 22 to 27 mV, by the same amount at
+   5 and at 10 pF, at up to 0.10, 0.10 and 0.13 V/us at tt, slow and fast with 10 pF,
+   against source limits of 0.23, 0.18 and 0.32 V/us into 10 pF (buffer_drive's source
+   current over 10 pF), so MN3 still sinks about half the source's current as it takes over
+   from the precharge. The rise then pauses for about half a microsecond and goes on at no
+   more than 0.055, 0.039 and 0.077 V/us (slopes over 200 ns read from the wake records of
+   ``signoff sim`` wake at each corner).
+
+The Miller slew sat just over half the source limit
+   With an output source of ten units (2 uA), the Miller slew, the tail's one unit over the
+   Miller capacitor, came to 0.52, 0.48 and 0.56 of the slew that the source gives 10 pF at
+   tt, slow and fast, against at most half in the budget. The figures are the bias current
+   of bias_start (0.201, 0.163 and 0.276 uA) over the kit's cmim capacitance at the corner's
+   passives (1.5 fF/um2 on 37 um by 37 um, times 1.1 at wcs and 0.9 at bcs), against
+   buffer_drive's source current (1.90, 1.51 and 2.67 uA) over 10 pF. A capacitor large
+   enough for the fast corner (about 2.5 pF) would lower the unity-gain frequency by a
+   fifth, and the wake at slow already took 13.6 us of the 15 us that the time line allows
+   from the edge that sees enable to settling. So the source and the precharge that copies
+   it went to twelve units (2.4 uA). The source current is now 2.26,
+   1.79 and 3.18 uA, the ratio 0.43, 0.40 and 0.47, and the phase margin at 10 pF rose from
+   81.3, 82.0 and 80.8 to 82.5, 83.1 and 82.0 deg (``signoff sim`` buffer_drive and
+   buffer_pm). The active current grows by about 0.4 uA, inside the buffer's 3.0 uA budget.
 
 A pMOS pass switch on the bias line stays open at 1.5 V
    The first cut gated the gate line of the tail and the output source with a pMOS pass
@@ -299,15 +322,16 @@ One bias unit could not precharge the Miller capacitor
    2 pF x 0.63 V = 1.26 pC on it, 6 us at 200 nA. The bias generator itself needs about
    1 us after en_bias at slow, and en_buf rises 2 us after en_bias, so first had reached
    only 0.12 V of 0.63 V when en_buf rose, and the output overshot by 259 mV at slow (same
-   hand run). Ten units (2 uA) charge it within about 0.7 us. The first cut also left these
+   hand run). Ten units (2 uA) charge it within about 0.7 us, and the twelve units of the
+   present precharge sooner. The first cut also left these
    units on after en rose, which added 2 uA to the active current until MPQ was put in
    their supply.
 
 The READY floor
    With the wake monotonic, the floor was found by running the wake at each corner and
    load and reading the smallest count at which VOUT is within 1 mV when READY rises
-   (settled_count): 12, 14 and 10 at tt, slow and fast with 5 pF, and 11, 13 and 10 with
-   10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``). The largest, 14, plus
+   (settled_count): 12, 14 and 10 at tt, slow and fast, with 5 pF and with 10 pF alike
+   (``signoff sim signoff/elkora.toml wake --corner CORNER``). The largest, 14, plus
    two cycles gives the floor of 16, and the RTL raises every count below it (0 still
    selects 25). At the floor READY rises 17.75 us after enable. The wake bench's third wake
    runs at wake_cycles 1, which the floor raises, and seq_bench holds counts 15, 16 and 17.
@@ -330,18 +354,18 @@ Operating points of the buffer benches
    its running level, switch the transient fallback off (``optran 1 1 1 0 10u 0``), test
    ``$sim_status`` after the point, and print op_converged. buffer_pm prints its phase
    margin only when the point converged and the two loads' offsets agree within 0.1 mV.
-   Every corner converges, with offsets of 0.066, 0.062 and 0.078 mV at tt, slow and fast
+   Every corner converges, with offsets of 0.082, 0.074 and 0.098 mV at tt, slow and fast
    and no shift between the loads (``signoff sim`` buffer_pm). The noise bench at slow had
    also been taken about the fallback point: converged, it gives 65.1 uV rms at slow
    against 46.8 uV before.
 
 A halved Miller capacitor no longer fails the margin
    The planted fault of the buffer drew its Miller capacitor at half its area. With 2 pF,
-   half leaves 78.4 and 72.0 deg at tt with 5 and 10 pF, 79.3 and 73.4 at slow and 77.5 and
-   70.9 at fast, all above the 55 deg row (hand runs of buffer_pm on a patched copy). The
+   half leaves 79.5 and 74.0 deg at tt with 5 and 10 pF, 80.4 and 75.3 at slow and 78.7 and
+   73.0 at fast, all above the 55 deg row (hand runs of buffer_pm on a patched copy). The
    fault now draws the capacitor at a ninth of its area, 12 um by 12 um, about 0.2 pF: the
-   unity-gain frequency meets the output pole, and the margin falls to 44.7 and 32.3 deg at
-   tt (same runs).
+   unity-gain frequency meets the output pole, and the margin falls to 47.7 and 35.1 deg at
+   tt, 50.1 and 37.5 at slow and 45.5 and 33.0 at fast (same runs).
 
 Offset against the enable kick
    The offset of the 1 um by 2 um pair is 4.6 to 4.8 mV sigma over 200 fixed-seed samples at
@@ -353,7 +377,7 @@ Offset against the enable kick
    gigaohm source on 1.97 pF), and the offset fell as its square root (4.17 mV at 2.5 um,
    4.02 mV at 2.75 um, and 3.15 mV at 4 um over 60 samples). The pair is 1 um by 2.75 um,
    the largest whose kick stays inside the 0.5 mV budget at every corner: vref_kick_mv is
-   0.404, 0.358 and 0.149 at tt, slow and fast (wake, 5 pF). C_VREF stays the devices' own
+   0.403, 0.357 and 0.149 at tt, slow and fast (wake, 5 pF). C_VREF stays the devices' own
    capacitance, about 1.97 pF, because the core's start-up at the slow corner cannot take
    more. Over the 20 fixed-seed samples at tt the offset's sigma is 4.24 mV in the model's
    buffer deck (model records) and 3.30 mV in the vout_tc bench, whose netlist holds the

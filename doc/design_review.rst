@@ -260,8 +260,7 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
      - READY could be programmed into the buffer's overshoot: counts down to 3 were
        accepted, and at slow VOUT at READY was 443 mV at a count of 4.
      - With the wake monotonic (finding 22), the smallest count at which VOUT is within 1 mV
-       at READY is 12, 14 and 10 at tt, slow and fast with 5 pF, and 11, 13 and 10 with
-       10 pF. The floor is 14 plus two cycles, 16, and the RTL raises counts below it (0
+       at READY is 12, 14 and 10 at tt, slow and fast, with 5 pF and with 10 pF alike. The floor is 14 plus two cycles, 16, and the RTL raises counts below it (0
        still selects 25). At the floor READY rises 17.75 us after enable.
      - seq_bench with counts 15, 16 and 17 (the floor and both sides), RTL and gate netlist:
        0 failures. The wake bench's third wake runs wake_cycles 1, raised to the floor: own
@@ -277,10 +276,10 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        count and one 5 us later, and prints overshoot_mv. Sourcing and sinking limits and
        the slew rate are in the datasheet (buffer_drive). The model's settling time now
        follows the transistors (9.70 against 10.13 us at tt, model bench).
-     - Own rows wake_overshoot and wake_overshoot_10p, at most 1 mV: 0.00076, 0.00092 and
-       0.097 mV at tt, slow and fast with 5 pF, 0.0015, 0.00043 and 0.115 mV with 10 pF.
+     - Own rows wake_overshoot and wake_overshoot_10p, at most 1 mV: 0.00056, 0.0011 and
+       0.093 mV at tt, slow and fast with 5 pF, 0.0011, 0.00064 and 0.107 mV with 10 pF.
        buffer_wake_overshoot, the buffer with its bias and level
-       shifters alone, at 5 and 10 pF: at most 0.0017 mV. The planted fault
+       shifters alone, at 5 and 10 pF: at most 0.0020 mV. The planted fault
        precharge_clamped (the clamp on first held by en_b) is caught by it.
    * - 24
      - serious
@@ -290,8 +289,8 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        the transient fallback switched off, and ``$sim_status`` tested; the margin is printed
        only for a converged point whose two loads' offsets agree within 0.1 mV. The same
        holds for noise, buffer_drive and the model's buffer decks.
-     - buffer_pm at tt, slow and fast: op_converged 1, offset 0.066, 0.062 and 0.078 mV at
-       both loads, phase margin 81.3, 82.0 and 80.8 deg at 10 pF (schematic).
+     - buffer_pm at tt, slow and fast: op_converged 1, offset 0.082, 0.074 and 0.098 mV at
+       both loads, phase margin 82.5, 83.1 and 82.0 deg at 10 pF (schematic).
    * - 26
      - serious
      - The buffer's offset dominated the output's error (5.5 mV sigma against the core's
@@ -307,19 +306,26 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
      - Withholding the second stage's source leaves the first stage without a level at the
        first enable, and a hold in power-down drifts over the corners.
      - Precharge of first and comp from MND, a diode copy of MN3 with 10 % less width,
-       while en_bias is high and en_buf low; vout held at vss by MN6 until en_buf. Ten bias
-       units feed it rather than one, because one unit charges the 2 pF Miller capacitor in
-       6 us against the 2 us window (design notes). Nothing conducts in power-down.
+       while en_bias is high and en_buf low; vout held at vss by MN6 until en_buf. Twelve
+       bias units, as many as the output source, feed it rather than one, because one unit
+       charges the 2 pF Miller capacitor in 6 us against the 2 us window (design notes).
+       Nothing conducts in power-down.
      - wake_overshoot at the first wake and at the wake 5 us after a dropped one, every
-       corner; idd_power_down 0.263 nA at tt, 3.3 V (supply).
+       corner; idd_power_down 0.265 nA at tt, 3.3 V (supply).
    * - 32
      - serious
      - At 10 pF the class-A source slewed under the Miller slew, cutting MN3 off during the
        rise.
-     - Miller capacitor of 2 pF (37 um by 37 um cmim): Miller slew 0.1 V/us against 0.15 to
-       0.27 V/us from the 1.5 to 2.7 uA source into 10 pF.
-     - buffer_pm at 10 pF: 81.3, 82.0 and 80.8 deg at tt, slow and fast (at least 70 by the
-       budget, 55 by the specification); wake_overshoot_10p.
+     - Miller capacitor of 2 pF (37 um by 37 um cmim) and an output source of twelve bias
+       units (2.4 uA): the Miller slew is 0.43, 0.40 and 0.47 of the slew that the source
+       gives 10 pF at tt, slow and fast (bias current over the cmim at the corner's
+       passives, against buffer_drive's source current of 2.26, 1.79 and 3.18 uA). Ten
+       units gave 0.52, 0.48 and 0.56 (design notes).
+     - buffer_pm at 10 pF: 82.5, 83.1 and 82.0 deg at tt, slow and fast (at least 70 by the
+       budget, 55 by the specification); wake_overshoot_10p. At 10 pF the output rises at
+       most 0.10, 0.10 and 0.13 V/us at tt, slow and fast, about half the source limit,
+       and after its first 22 to 27 mV at most 0.055, 0.039 and 0.077 V/us (wake records,
+       design notes).
    * - 34
      - serious
      - The kick bound, the offset budget and a smaller C_VREF cannot all hold.
@@ -328,5 +334,5 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        stays under 0.5 mV at every corner: 1 um by 2.75 um, offset sigma 4.02 mV over 60
        samples at tt (hand run). The shielding of inp belongs to the buffer's layout, which
        is not drawn yet.
-     - wake vref_kick_mv 0.404, 0.358 and 0.149 mV at tt, slow and fast; offset sigma over
+     - wake vref_kick_mv 0.403, 0.357 and 0.149 mV at tt, slow and fast; offset sigma over
        the 20 samples at tt 4.24 mV (model records).

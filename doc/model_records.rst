@@ -21,9 +21,9 @@ of the core and the buffer, integrated over 0.1 to 10 Hz.
 ======  =====  =================  ==========  =========  =======  ==============  ========  ===========  =========  ========  ===========  ==========
 corner  n      VREF code 16 (mV)  TC code 16  best code  TC best  VREF best (mV)  LS (%/V)  offset (mV)  UGF (kHz)  PM (deg)  settle (us)  noise (uV)
 ======  =====  =================  ==========  =========  =======  ==============  ========  ===========  =========  ========  ===========  ==========
-tt      1.644  193.7              80.6        8          24.6     199.6           0.039     0.07         87         84.6      9.70         52.1      
-slow    1.690  171.9              148.0       30         89.1     163.4           0.032     0.06         71         85.0      11.39        65.1      
-fast    1.580  214.5              104.6       6          5.5      221.9           0.125     0.08         109        84.2      8.02         54.5      
+tt      1.644  193.7              80.6        8          24.6     199.6           0.039     0.08         86         85.2      9.92         52.1      
+slow    1.690  171.9              148.0       30         89.1     163.4           0.032     0.07         71         85.7      11.65        65.1      
+fast    1.580  214.5              104.6       6          5.5      221.9           0.125     0.10         109        84.9      8.20         54.5      
 ======  =====  =================  ==========  =========  =======  ==============  ========  ===========  =========  ========  ===========  ==========
 
 Mismatch at tt
@@ -36,7 +36,7 @@ VREF at code 16, 27 C (mV)   193.76  0.69   192.60  194.97
 TC at code 16 (ppm/C)        79.6    6.9    68.5    92.0  
 TC at the best code (ppm/C)  25.5    1.8    23.1    28.7  
 best code                    8.4     0.6    7.0     9.0   
-buffer offset (mV)           2.46    4.24   -7.41   10.50 
+buffer offset (mV)           2.47    4.24   -7.39   10.52 
 ===========================  ======  =====  ======  ======
 
 Trim yield: 100 % of the 20 samples meet 150 ppm/C at their own best

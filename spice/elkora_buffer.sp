@@ -7,7 +7,7 @@ XMP0 nbias nbias vdda vdda sg13_hv_pmos w=1u l=4u
 XMP7 nbias bias_en vdda vdda sg13_hv_pmos w=0.5u l=2u
 
 * supply switch of the tail and the output source, closed by en
-* wide and short: drops a few millivolts at 2.2 uA, so the tail keeps its headroom at 1.5 V
+* wide and short: drops a few millivolts at 2.6 uA, so the tail keeps its headroom at 1.5 V
 XMPS vbuf en_b vdda vdda sg13_hv_pmos w=4u l=0.5u
 
 * tail and input pair
@@ -26,21 +26,22 @@ XMN1 mirror mirror vss vss sg13_hv_nmos w=12u l=8u
 XMN2 first mirror vss vss sg13_hv_nmos w=12u l=8u
 
 * output stage
-* wide: weak inversion at 2 uA with vds near 0.2 V, gate near the mirror's level
+* wide: weak inversion at 2.4 uA with vds near 0.2 V, gate near the mirror's level
 XMN3 vout first vss vss sg13_hv_nmos w=60u l=1u ng=6
-* ten units: 2 uA pull-up
-XMP4 vout nbias vbuf vdda sg13_hv_pmos w=10u l=4u ng=10
+* twelve units: 2.4 uA pull-up; with ten the miller slew was just over half of what the
+* source gives 10 pF at tt and fast
+XMP4 vout nbias vbuf vdda sg13_hv_pmos w=12u l=4u ng=12
 
 * miller compensation
 * about 30 kOhm, above 1/gm of the output stage: puts the zero in the left half plane
 XR1 first comp vss rppd w=0.5u l=58u
-* about 2 pF: the miller slew (0.1 V/us) stays at half of what the 2 uA source gives 10 pF,
-* so mn3 keeps conducting while the output rises
+* about 2 pF: the miller slew (0.1 V/us) stays under half of what the 2.4 uA source gives
+* 10 pF (0.24 V/us), so mn3 keeps conducting while the output rises
 XC1 comp vout cap_cmim w=37u l=37u
 
 * precharge of first and comp while the bias runs and en is low
-* ten units, as mp4: charges the 2 pF miller capacitor within a microsecond
-XMPP prech nbias vpre vdda sg13_hv_pmos w=10u l=4u ng=10
+* twelve units, as mp4: charges the 2 pF miller capacitor within a microsecond
+XMPP prech nbias vpre vdda sg13_hv_pmos w=12u l=4u ng=12
 * cuts the precharge current once en rises
 XMPQ vpre en vdda vdda sg13_hv_pmos w=4u l=0.5u
 * copy of mn3 with 10 % less width: at mp4's current first sits about 3 mV above mn3's level,

@@ -58,23 +58,23 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | tc_trimmed (both configurations) | core_tc | extracted | at most 150 ppm/C | 26.7 (code 9) | 99.3 (code 27) | 12.5 (code 5) | met |
 | tc_mismatch | core_tc, 20 samples | extracted | at most 300 ppm/C | 29.5 worst | | | met |
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
-| idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.263 | | | met |
-| idd_active | supply, 3.3 V | whole | at most 4 uA | 2.85 | | | met |
+| idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.265 | | | met |
+| idd_active | supply, 3.3 V | whole | at most 4 uA | 2.76 | | | met |
 | wake_settling | wake | whole | at most 1 mV | 0.386 | 0.246 | 0.217 | met |
-| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 81.3 | 82.0 | 80.8 | met |
-| core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.837 | 0.0016 | missed at slow |
+| buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 82.5 | 83.1 | 82.0 | met |
+| core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow |
 | wake_ready | wake | whole | at least 0 us | 13.5 | 11.4 | 15.5 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
 | bias_startup | bias_start | schematic | at most 5 us | 2.01 | 2.01 | 2.01 | met |
 | model_agreement | model | extracted and model | at most 1 mV | 0.086 | | | met |
 | sequencer_bench | seq_bench | RTL and gates | 0 failures | 0 | | | met |
 | sequencer_routing | seq_flow | routed | 0 violations | 0 | | | met |
-| sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.18 | | | met |
-| sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.108 | | | met |
+| sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.16 | | | met |
+| sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.110 | | | met |
 | idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.5 | met |
 | noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.1 | 54.5 | missed at slow |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
-| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.919 | | | met |
+| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.921 | | | met |
 | solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
 | well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
 | bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.57 | 1.51 | met |
@@ -106,9 +106,10 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | output within 1 mV after enable, 5 pF (us) | wake | 13.3 | 15.3 | 11.3 |
 | output error 20 us after enable, 10 pF (mV) | wake | 0.398 | 0.298 | 0.218 |
 | smallest count settled at READY, 5 pF and 10 pF | wake | 12, 11 | 14, 13 | 10, 10 |
-| buffer source and sink current, 10 pF (uA) | buffer_drive | 1.90, 597 | 1.51, 444 | 2.67, 1217 |
-| buffer rise rate, 100 mV step, 10 pF (V/us) | buffer_drive | 0.0235 | 0.0188 | 0.0302 |
-| buffer offset without mismatch (mV) | buffer_pm | 0.066 | 0.062 | 0.078 |
+| buffer source and sink current, 10 pF (uA) | buffer_drive, signoff sim | 2.26, 597 | 1.79, 443 | 3.18, 1216 |
+| buffer rise rate, 100 mV step, 10 pF (V/us) | buffer_drive, signoff sim | 0.0227 | 0.0182 | 0.0292 |
+| buffer offset without mismatch (mV) | buffer_pm | 0.082 | 0.074 | 0.098 |
+| buffer offset, sigma of the 20 samples (mV) | vout_tc | 3.30 | | |
 | bias current (uA) | bias_start | 0.201 | 0.163 | 0.276 |
 | VREF's TC at VOUT's best code (ppm/C) | vout_tc | 26.7 | 90.0 | 12.5 |
 
@@ -155,12 +156,14 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 18 minutes
-on 8 cores (1071 s, of which `make test` took 1057 s). Both configurations ended SIGNOFF OPEN,
-with the open items listed in `signoff/pending`. Four planted faults were caught: the buffer's
-halved Miller capacitor (buffer_phase_margin), trim units 3 and 4 exchanged (model_agreement),
-READY one cycle early (sequencer_bench) and the packed gate buses of the core (DRC). The fifth,
-the M5A well on vbot, is not counted as caught, for the reason given in `signoff/pending`.
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 20 minutes
+on 8 cores (1223 s, of which `make test` took 1211 s). Both configurations ended SIGNOFF OPEN,
+with the open items listed in `signoff/pending`. Five planted faults were caught: the buffer's
+Miller capacitor drawn at a ninth of its area (buffer_phase_margin), the buffer's first-stage
+clamp held through the precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged
+(model_agreement), READY one cycle early (sequencer_bench) and the packed gate buses of the
+core (DRC). The sixth, the M5A well on vbot, is not counted as caught, for the reason given in
+`signoff/pending`.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes its SPICE and
 Verilog netlists to `build/`. `make seq-bench` runs the sequencer's self-checking testbench in
