@@ -20,7 +20,8 @@ The page is written by ``make crossings``, which keeps each run and its log in
 ``build/crossings``.
 
 These runs were made before the buffer took its precharged first stage, its 2 pF Miller
-capacitor and its 1 um by 2.75 um input pair, and before the sequencer's floor of 17 cycles.
+capacitor, its output source of twelve bias units and its 1 um by 2.75 um input pair, and
+before the sequencer's floor of 16 cycles.
 The figures of the benches that hold the buffer (buffer_pm, bias_start, supply and wake) are
 therefore those of the former buffer, and the crossing runs of the present buffer have not
 been made. The core's benches have since moved to ngspice's KLU solver (design notes, Core),

@@ -65,15 +65,15 @@ ready        wake_cycles cycles after en_bias (0 selects 25, counts below 16 cou
 
 Enable low, or rst_n low, clears all three without a clock, so the system may stop clk
 together with enable. At the default count, READY rises 26.75 us after enable when enable
-rises a quarter cycle after a clock edge, and with 5 pF the output is within 1 mV 13.3, 15.3
-and 11.3 us after enable at tt, slow and fast (wake). Counts below 16 are raised to 16, the
+rises a quarter cycle after a clock edge, and with 5 pF the output is within 1 mV 13.4, 15.6
+and 11.4 us after enable at tt, slow and fast (wake). Counts below 16 are raised to 16, the
 smallest count at which the output is within 1 mV at READY at every corner with 5 and 10 pF
-(14, at slow with 5 pF) plus two cycles. At the floor READY rises 17.75 us after enable.
+(14, at slow) plus two cycles. At the floor READY rises 17.75 us after enable.
 
 The buffer's first stage is precharged while the bias generator starts and the buffer is
 still off, so when the buffer is enabled VOUT rises from vss to its value without passing it.
 Over a first wake, a wake dropped during its count and one 5 us after the drop, the largest
-peak of VOUT above its settled value is 0.115 mV (fast, 10 pF; wake), so a wake 5 us after
+peak of VOUT above its settled value is 0.106 mV (fast, 10 pF; wake), so a wake 5 us after
 a dropped one is as clean as the first.
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
@@ -183,7 +183,7 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
    * - vdda current, power-down
      - tt, 27 C, 3.3 V
      -
-     - 0.265
+     - 0.266
      -
      - nA
      - whole
@@ -192,14 +192,14 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - fast, 70 C, 3.3 V
      -
      -
-     - 17.5
+     - 17.6
      - nA
      - whole
      - supply
    * - vdda current, vddd absent
      - tt, 27 C, 3.3 V
      -
-     - 0.921
+     - 0.922
      -
      - nA
      - whole
@@ -207,7 +207,7 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
    * - vdda current, active
      - tt, 27 C, 3.3 V
      -
-     - 2.76
+     - 3.17
      -
      - uA
      - whole
@@ -215,152 +215,152 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
    * - output error 20 us after enable
      - 5 pF, code 16
      - 0.217
-     - 0.386
-     - 0.386
+     - 0.380
+     - 0.380
      - mV
      - whole
      - wake
    * - output error 20 us after enable
      - 10 pF, code 16
      - 0.218
-     - 0.398
-     - 0.398
+     - 0.392
+     - 0.392
      - mV
      - whole
      - wake
    * - output within 1 mV after enable
      - 5 pF, code 16
-     - 11.3
-     - 13.3
-     - 15.3
+     - 11.4
+     - 13.4
+     - 15.6
      - us
      - whole
      - wake
    * - output within 1 mV after enable
      - 10 pF, code 16
-     - 10.8
-     - 12.7
-     - 14.7
+     - 11.0
+     - 13.0
+     - 15.0
      - us
      - whole
      - wake
    * - READY after the output is within 1 mV
      - wake_cycles 0 (25), 5 pF
-     - 11.4
-     - 13.5
-     - 15.5
+     - 11.2
+     - 13.3
+     - 15.4
      - us
      - whole
      - wake
    * - READY after the output is within 1 mV
      - floor count (16), 5 and 10 pF
-     - 3.41
-     - 5.10
-     - 7.37
+     - 3.25
+     - 4.93
+     - 7.15
      - us
      - whole
      - wake
    * - output peak above its settled value
      - first wake, dropped wake, wake 5 us after, 5 and 10 pF
-     - 0.00043
-     - 0.0015
-     - 0.115
+     - 0.00056
+     - 0.0011
+     - 0.106
      - mV
      - whole
      - wake
    * - charge kick on VREF at enable
      - code 16
      - 0.149
-     - 0.404
-     - 0.404
+     - 0.403
+     - 0.403
      - mV
      - whole
      - wake
    * - buffer phase margin, 5 pF
      - unity-gain follower
-     - 84.2
-     - 84.6
-     - 85.0
+     - 84.9
+     - 85.2
+     - 85.7
      - deg
      - schematic
      - buffer_pm
    * - buffer phase margin, 10 pF
      - unity-gain follower
-     - 80.8
-     - 81.3
      - 82.0
+     - 82.5
+     - 83.1
      - deg
      - schematic
      - buffer_pm
    * - buffer unity-gain frequency
      - 5 pF
      - 71
-     - 87
+     - 86
      - 109
      - kHz
      - schematic
      - buffer_pm
    * - buffer DC loop gain
      - unity-gain follower
-     - 87.2
-     - 87.6
-     - 87.7
+     - 86.4
+     - 86.5
+     - 86.7
      - dB
      - schematic
      - buffer_pm
    * - buffer source current
      - VOUT 10 mV below its unloaded level
-     - 1.51
-     - 1.90
-     - 2.67
+     - 1.79
+     - 2.26
+     - 3.18
      - uA
      - schematic
      - buffer_drive
    * - buffer sink current
      - VOUT 10 mV above its unloaded level
-     - 444
+     - 443
      - 597
-     - 1217
+     - 1216
      - uA
      - schematic
      - buffer_drive
    * - buffer rise rate
      - 10 to 90 % of a 100 mV input step up, 10 pF
-     - 0.0188
-     - 0.0235
-     - 0.0302
+     - 0.0182
+     - 0.0227
+     - 0.0292
      - V/us
      - schematic
      - buffer_drive
    * - buffer fall rate
      - 10 to 90 % of a 100 mV input step down, 10 pF
-     - 0.0185
-     - 0.0231
-     - 0.0296
+     - 0.0180
+     - 0.0225
+     - 0.0288
      - V/us
      - schematic
      - buffer_drive
    * - buffer settling to 1 mV after its enable
      - bias running, step to code 16's output
-     - 8.02
-     - 9.70
-     - 11.39
+     - 8.20
+     - 9.92
+     - 11.65
      - us
      - model
      - records
    * - buffer settling to 1 mV after its enable
      - bias running, tt
      -
-     - 10.13
+     - 10.31
      -
      - us
      - schematic
      - model
    * - buffer offset
      - no mismatch
-     - 0.062
-     - 0.066
-     - 0.078
+     - 0.074
+     - 0.082
+     - 0.098
      - mV
      - schematic
      - buffer_pm
@@ -376,7 +376,7 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - code 16, 5 pF, estimate from .noise
      - 52.1
      - 52.1
-     - 65.1
+     - 65.0
      - uV rms
      - whole
      - noise
@@ -417,7 +417,7 @@ The untrimmed output and the buffer's offset are reported and not bound, because
 serves the drift only. The buffer's input devices are 1 um by 2.75 um, the largest whose
 charge, which lands on VREF at enable, keeps the kick under 0.5 mV at every corner, and the
 buffer's offset spread (4.24 mV sigma) is six times the core's (0.69 mV sigma at code 16).
-VOUT's temperature coefficient lies within 0.6 ppm/C of VREF's at every corner (vout_tc, at
+VOUT's temperature coefficient lies within 0.8 ppm/C of VREF's at every corner (vout_tc, at
 the code best for VOUT), so the buffer adds an offset but little drift. The rise
 and fall rates are those of the loop's own bandwidth on a 100 mV step: the Miller slew
 limit, the 200 nA tail into 2 pF, is 0.1 V/us, and the source limit into 10 pF is 0.18 to

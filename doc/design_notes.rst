@@ -278,9 +278,10 @@ The buffer overshot at every wake
 
    The wake bench now runs three wakes: the first at the default count, a second dropped
    6 us after enable, and a third 5 us after the drop at the floor count. overshoot_mv is
-   the largest peak of VOUT above its settled value after any en_buf. It is 0.00056, 0.0011 and
-   0.093 mV at tt, slow and fast with 5 pF, and 0.0011, 0.00064 and 0.107 mV with 10 pF (``signoff sim
-   signoff/elkora.toml wake --corner CORNER``, whole circuit with the extracted core). At
+   the largest peak of VOUT above its settled value after any en_buf. It is 0.00056,
+   0.0011 and 0.093 mV at tt, slow and fast with 5 pF, and 0.0011, 0.00064 and 0.106 mV
+   with 10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``, whole circuit
+   with the extracted core). At
    fast the peak is the core's own approach to its level after the kick, not the buffer:
    the buffer with a fixed VREF (buffer_wake) peaks 0.0009 and 0.0011 mV at fast.
 
@@ -356,8 +357,12 @@ Operating points of the buffer benches
    margin only when the point converged and the two loads' offsets agree within 0.1 mV.
    Every corner converges, with offsets of 0.082, 0.074 and 0.098 mV at tt, slow and fast
    and no shift between the loads (``signoff sim`` buffer_pm). The noise bench at slow had
-   also been taken about the fallback point: converged, it gives 65.1 uV rms at slow
-   against 46.8 uV before.
+   also been taken about the fallback point: converged, it gives 65.0 uV rms at slow
+   against 46.8 uV before. The vout_tc bench, which set a nodeset on the bias gate alone,
+   lost the first point of one code at two of the 20 mismatch samples once the output
+   source had twelve units ("operating point could not be simulated", whole CI run); with
+   the same nodesets as the other benches every sample converges (``signoff sim
+   signoff/elkora.toml vout_tc --corner tt``).
 
 A halved Miller capacitor no longer fails the margin
    The planted fault of the buffer drew its Miller capacitor at half its area. With 2 pF,
@@ -682,5 +687,5 @@ The buffer's enable transient overshot
    the Miller capacitor started from their power-down levels, which a small-signal model
    with a slew limit does not hold. With the precharged first stage and the 2 pF Miller
    capacitor the output rises without passing its final value, and the model's slew phase
-   and two-pole decay give 9.70 us against the transistors' 10.13 us at tt (``signoff sim
+   and two-pole decay give 9.92 us against the transistors' 10.31 us at tt (``signoff sim
    signoff/elkora.toml model --corner tt``).

@@ -275,9 +275,9 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        10 pF (finding 32). The wake bench runs a first wake, a wake dropped during its
        count and one 5 us later, and prints overshoot_mv. Sourcing and sinking limits and
        the slew rate are in the datasheet (buffer_drive). The model's settling time now
-       follows the transistors (9.70 against 10.13 us at tt, model bench).
+       follows the transistors (9.92 against 10.31 us at tt, model bench).
      - Own rows wake_overshoot and wake_overshoot_10p, at most 1 mV: 0.00056, 0.0011 and
-       0.093 mV at tt, slow and fast with 5 pF, 0.0011, 0.00064 and 0.107 mV with 10 pF.
+       0.093 mV at tt, slow and fast with 5 pF, 0.0011, 0.00064 and 0.106 mV with 10 pF.
        buffer_wake_overshoot, the buffer with its bias and level
        shifters alone, at 5 and 10 pF: at most 0.0020 mV. The planted fault
        precharge_clamped (the clamp on first held by en_b) is caught by it.

@@ -58,12 +58,12 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | tc_trimmed (both configurations) | core_tc | extracted | at most 150 ppm/C | 26.7 (code 9) | 99.3 (code 27) | 12.5 (code 5) | met |
 | tc_mismatch | core_tc, 20 samples | extracted | at most 300 ppm/C | 29.5 worst | | | met |
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
-| idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.265 | | | met |
-| idd_active | supply, 3.3 V | whole | at most 4 uA | 2.76 | | | met |
-| wake_settling | wake | whole | at most 1 mV | 0.386 | 0.246 | 0.217 | met |
+| idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.266 | | | met |
+| idd_active | supply, 3.3 V | whole | at most 4 uA | 3.17 | | | met |
+| wake_settling | wake | whole | at most 1 mV | 0.380 | 0.225 | 0.217 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 82.5 | 83.1 | 82.0 | met |
 | core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow |
-| wake_ready | wake | whole | at least 0 us | 13.5 | 11.4 | 15.5 | met |
+| wake_ready | wake | whole | at least 0 us | 13.3 | 11.2 | 15.4 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
 | bias_startup | bias_start | schematic | at most 5 us | 2.01 | 2.01 | 2.01 | met |
 | model_agreement | model | extracted and model | at most 1 mV | 0.086 | | | met |
@@ -71,18 +71,18 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | sequencer_routing | seq_flow | routed | 0 violations | 0 | | | met |
 | sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.16 | | | met |
 | sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.110 | | | met |
-| idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.5 | met |
-| noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.1 | 54.5 | missed at slow |
+| idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.6 | met |
+| noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.0 | 54.5 | missed at slow |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
-| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.921 | | | met |
-| solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0005 | 0.014 | 0.00001 | met |
+| idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.922 | | | met |
+| solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0006 | 0.012 | 0.00001 | met |
 | well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
-| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.57 | 1.51 | met |
-| wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00076 | 0.00092 | 0.097 | met |
-| wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.0015 | 0.00043 | 0.115 | met |
-| buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00036 | 0.0017 | 0.0013 | met |
-| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 5.10 | 3.41 | 6.89 | met |
-| wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.63 | 3.96 | 7.37 | met |
+| bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.64 | 1.51 | met |
+| wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00056 | 0.0011 | 0.093 | met |
+| wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.0011 | 0.00064 | 0.106 | met |
+| buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00044 | 0.0020 | 0.0011 | met |
+| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 3.25 | 6.76 | met |
+| wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.36 | 3.68 | 7.15 | met |
 | vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.8 (code 9) | 89.4 (code 31) | 12.9 (code 5) | met |
 | vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.8 worst | | | met |
 
@@ -102,10 +102,10 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | VREF at the best code (mV), extracted core | core_tc | 198.9 | 165.1 | 222.6 |
 | TC at code 16, untrimmed (ppm/C), extracted core | core_tc | 87.1 | 144.7 | 123.6 |
 | buffered output at code 16 (mV) | wake | 193.8 | 172.4 | 213.7 |
-| enable kick on VREF (mV) | wake | 0.404 | 0.358 | 0.149 |
-| output within 1 mV after enable, 5 pF (us) | wake | 13.3 | 15.3 | 11.3 |
-| output error 20 us after enable, 10 pF (mV) | wake | 0.398 | 0.298 | 0.218 |
-| smallest count settled at READY, 5 pF and 10 pF | wake | 12, 11 | 14, 13 | 10, 10 |
+| enable kick on VREF (mV) | wake | 0.403 | 0.357 | 0.149 |
+| output within 1 mV after enable, 5 pF (us) | wake | 13.4 | 15.6 | 11.4 |
+| output error 20 us after enable, 10 pF (mV) | wake | 0.392 | 0.273 | 0.218 |
+| smallest count settled at READY, 5 pF and 10 pF | wake | 12, 12 | 14, 14 | 10, 10 |
 | buffer source and sink current, 10 pF (uA) | buffer_drive, signoff sim | 2.26, 597 | 1.79, 443 | 3.18, 1216 |
 | buffer rise rate, 100 mV step, 10 pF (V/us) | buffer_drive, signoff sim | 0.0227 | 0.0182 | 0.0292 |
 | buffer offset without mismatch (mV) | buffer_pm | 0.082 | 0.074 | 0.098 |
