@@ -22,7 +22,9 @@ alter @ven[pwl] = [ 0 0 3.75u 0 3.755u $logic_v 31.75u $logic_v 31.755u 0 33.75u
 alter @vw0[pwl] = [ 0 0 32u 0 32.005u $logic_v ]
 
 save v(vout) v(xtop.vref) v(ready) v(enable)
-tran 20n 66u 0 20n
+* The largest step is the clock's edge time: with 20 ns, the slow corner stopped on a clock
+* edge (timestep too small) at one load or another as the buffer changed.
+tran 20n 66u 0 5n
 let vref = v(xtop.vref)
 wrdata wake.dat v(vout) vref v(ready) v(enable)
 .endc

@@ -74,7 +74,8 @@ The buffer's first stage is precharged while the bias generator starts and the b
 still off, so when the buffer is enabled VOUT rises from vss to its value without passing it.
 Over a first wake, a wake dropped during its count and one 5 us after the drop, the largest
 peak of VOUT above its settled value is 0.106 mV (fast, 10 pF; wake), so a wake 5 us after
-a dropped one is as clean as the first.
+a dropped one is as clean as the first. While the bias generator starts, VOUT is held at vss
+within 1.75 mV, and after a disable it dips at most 1.46 mV below vss (wake, 5 pF).
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
@@ -158,9 +159,9 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - core_tc
    * - VOUT temperature coefficient, best code
      - 0 to 70 C, box method, buffer on, 5 pF
-     - 12.9
-     - 26.8
-     - 89.4
+     - 13.0
+     - 26.9
+     - 89.2
      - ppm/C
      - whole
      - vout_tc
@@ -168,7 +169,7 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - tt, 1.8 V, worst of 20 samples
      -
      -
-     - 29.8
+     - 29.6
      - ppm/C
      - whole
      - vout_tc

@@ -281,9 +281,9 @@ The buffer overshot at every wake
    the largest peak of VOUT above its settled value after any en_buf. It is 0.00056,
    0.0011 and 0.093 mV at tt, slow and fast with 5 pF, and 0.0011, 0.00064 and 0.106 mV
    with 10 pF (``signoff sim signoff/elkora.toml wake --corner CORNER``, whole circuit
-   with the extracted core). At
-   fast the peak is the core's own approach to its level after the kick, not the buffer:
-   the buffer with a fixed VREF (buffer_wake) peaks 0.0009 and 0.0011 mV at fast.
+   with the extracted core). At fast the peak is the core's own approach to its level
+   after the kick, not the buffer: the buffer with a fixed VREF (buffer_wake) peaks 0.0009
+   and 0.0011 mV at fast.
 
    In the first 0.3 us after en_buf the output rises by 22 to 27 mV, by the same amount at
    5 and at 10 pF, at up to 0.10, 0.10 and 0.13 V/us at tt, slow and fast with 10 pF,
@@ -307,6 +307,16 @@ The Miller slew sat just over half the source limit
    1.79 and 3.18 uA, the ratio 0.43, 0.40 and 0.47, and the phase margin at 10 pF rose from
    81.3, 82.0 and 80.8 to 82.5, 83.1 and 82.0 deg (``signoff sim`` buffer_drive and
    buffer_pm). The active current grows by about 0.4 uA, inside the buffer's 3.0 uA budget.
+
+The precharge lifted the held output by 12 mV
+   With the precharge in place, VOUT rose by 12.3 mV for about 0.25 us at every en_bias,
+   while MN6 held it at vss, by the same amount at 5 and at 10 pF (wake at tt). The
+   precharge lifts comp by about 0.6 V within a few tenths of a microsecond, and the Miller
+   capacitor carries that current into vout, where the 2 um MN6 held it only through its
+   on-resistance. A clamp on the switched supply of the output source did not change it
+   (12.5 mV, hand run of buffer_wake at tt), which ruled out the source. MN6 is now 20 um
+   wide, and the lift is 1.27, 0.33 and 1.75 mV at tt, slow and fast, and the dip below vss
+   after a disable at most 1.46 mV (wake records of ``signoff sim`` wake, 5 pF).
 
 A pMOS pass switch on the bias line stays open at 1.5 V
    The first cut gated the gate line of the tail and the output source with a pMOS pass
@@ -347,6 +357,14 @@ The wake at slow with 10 pF stopped on a timestep
    as on the static logic straps, the run completes, and the bench now has it; the other
    corners' figures did not move (``signoff sim`` wake at tt, slow and fast).
 
+   Once MN6 was widened, the same run stopped at a rising clock edge again, at 50.5 us
+   (trouble with node xcore.nodea). Hand runs of that deck with a transient iteration limit
+   of 500 stopped at 11.5 us and with a charge tolerance of 0.1 fC at 48.5 us, each on a
+   rising clock edge, while a charge tolerance of 1 aC and a largest step of 5 ns, the
+   clock's own edge time, both completed, with figures alike within 0.1 uV. The
+   bench now takes the 5 ns step, which bounds every step to an edge's length and runs in
+   about the same time.
+
 Operating points of the buffer benches
    buffer_pm at slow fell back to a transient operating point, and its offset read -1.74 mV
    at 5 pF and -0.84 mV at 10 pF where a converged point gives +0.06 mV. The benches that
@@ -379,7 +397,7 @@ Offset against the enable kick
    because each seed's draws are handed to the devices in netlist order, so the pair was
    sized on 200 samples. The kick onto VREF grew with the pair's area (0.30, 0.37, 0.40 and
    0.63 mV at tt for channel lengths of 2, 2.5, 2.75 and 4 um, hand runs with VREF from a
-   gigaohm source on 1.97 pF), and the offset fell as its square root (4.17 mV at 2.5 um,
+   gigaohm source on 1.97 pF), and the offset fell as one over its square root (4.17 mV at 2.5 um,
    4.02 mV at 2.75 um, and 3.15 mV at 4 um over 60 samples). The pair is 1 um by 2.75 um,
    the largest whose kick stays inside the 0.5 mV budget at every corner: vref_kick_mv is
    0.403, 0.357 and 0.149 at tt, slow and fast (wake, 5 pF). C_VREF stays the devices' own

@@ -298,9 +298,9 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
      - The vout_tc bench sweeps VOUT and VREF over 0 to 70 C at the code best for VOUT,
        buffer on, 5 pF. The input pair went from 1 um by 2 um to 1 um by 2.75 um (finding
        34). The output-level trim that the review proposes is not built.
-     - Own rows vout_tc_trimmed (26.8, 89.4 and 12.9 ppm/C at tt, slow and fast, against
+     - Own rows vout_tc_trimmed (26.9, 89.2 and 13.0 ppm/C at tt, slow and fast, against
        VREF's 26.7, 90.0 and 12.5) and vout_tc_mismatch (worst of 20 samples at tt,
-       29.8 ppm/C).
+       29.6 ppm/C).
    * - 31
      - serious
      - Withholding the second stage's source leaves the first stage without a level at the

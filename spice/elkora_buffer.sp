@@ -55,8 +55,8 @@ XMNS prech en_b first vss sg13_hv_nmos w=2u l=0.5u
 XMN4 tail en_b vss vss sg13_hv_nmos w=0.5u l=1u
 * holds first only while the bias is off, so the precharge can lift it
 XMN5 first bias_en_b vss vss sg13_hv_nmos w=0.5u l=1u
-* wide enough to discharge the 10 pF load within a microsecond
-XMN6 vout en_b vss vss sg13_hv_nmos w=2u l=0.5u
+* wide: holds vout within about 1 mV of vss while the precharge lifts the miller capacitor
+XMN6 vout en_b vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 
 * wire estimate
 C1 nbias vss 3f

@@ -83,8 +83,8 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00044 | 0.0020 | 0.0011 | met |
 | wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 3.25 | 6.76 | met |
 | wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.36 | 3.68 | 7.15 | met |
-| vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.8 (code 9) | 89.4 (code 31) | 12.9 (code 5) | met |
-| vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.8 worst | | | met |
+| vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.9 (code 9) | 89.2 (code 31) | 13.0 (code 5) | met |
+| vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.6 worst | | | met |
 
 In the netlist column, extracted is the core's own extracted netlist, whole is the whole circuit
 with the extracted core and the other blocks as schematics, and schematic is a block's
@@ -157,7 +157,7 @@ configuration in `signoff/`, as CI runs them:
     make test
 
 The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 20 minutes
-on 8 cores (1223 s, of which `make test` took 1211 s). Both configurations ended SIGNOFF OPEN,
+on 8 cores (1175 s, of which `make test` took 1158 s). Both configurations ended SIGNOFF OPEN,
 with the open items listed in `signoff/pending`. Five planted faults were caught: the buffer's
 Miller capacitor drawn at a ninth of its area (buffer_phase_margin), the buffer's first-stage
 clamp held through the precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged
