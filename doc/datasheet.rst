@@ -75,7 +75,9 @@ still off, so when the buffer is enabled VOUT rises from vss to its value withou
 Over a first wake, a wake dropped during its count and one 5 us after the drop, the largest
 peak of VOUT above its settled value is 0.106 mV (fast, 10 pF; wake), so a wake 5 us after
 a dropped one is as clean as the first. While the bias generator starts, VOUT is held at vss
-within 1.75 mV, and after a disable it dips at most 1.46 mV below vss (wake, 5 pF).
+within 1.75 mV, and after a disable it dips at most 1.46 mV below vss. At the buffer's enable
+edge it dips to 5.0, 3.9 and 8.5 mV below vss at tt, slow and fast for about 15 ns, before
+it rises (wake, 5 pF; 3.0, 2.2 and 5.5 mV with 10 pF).
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
@@ -255,7 +257,7 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - wake
    * - READY after the output is within 1 mV
      - floor count (16), 5 and 10 pF
-     - 3.25
+     - 3.24
      - 4.93
      - 7.15
      - us

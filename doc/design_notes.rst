@@ -286,7 +286,7 @@ The buffer overshot at every wake
    and 0.0011 mV at fast.
 
    In the first 0.3 us after en_buf the output rises by 22 to 27 mV, by the same amount at
-   5 and at 10 pF, at up to 0.10, 0.10 and 0.13 V/us at tt, slow and fast with 10 pF,
+   5 and at 10 pF, at up to 0.10, 0.10 and 0.12 V/us at tt, slow and fast with 10 pF,
    against source limits of 0.23, 0.18 and 0.32 V/us into 10 pF (buffer_drive's source
    current over 10 pF), so MN3 still sinks about half the source's current as it takes over
    from the precharge. The rise then pauses for about half a microsecond and goes on at no
@@ -315,8 +315,12 @@ The precharge lifted the held output by 12 mV
    capacitor carries that current into vout, where the 2 um MN6 held it only through its
    on-resistance. A clamp on the switched supply of the output source did not change it
    (12.5 mV, hand run of buffer_wake at tt), which ruled out the source. MN6 is now 20 um
-   wide, and the lift is 1.27, 0.33 and 1.75 mV at tt, slow and fast, and the dip below vss
-   after a disable at most 1.46 mV (wake records of ``signoff sim`` wake, 5 pF).
+   wide, and the lift is 1.28, 0.33 and 1.75 mV at tt, slow and fast, and the dip below vss
+   after a disable at most 1.46 mV (wake records of ``signoff sim`` wake, 5 pF). At the
+   buffer's enable edge VOUT dips to 5.0, 3.9 and 8.5 mV below vss for about 15 ns with
+   5 pF (3.0, 2.2 and 5.5 mV with 10 pF; wake records of the last whole CI run). The dip
+   was not measured before MN6 was widened, and its cause is not yet found; it is far from
+   forward-biasing a junction on vout and ends long before READY.
 
 A pMOS pass switch on the bias line stays open at 1.5 V
    The first cut gated the gate line of the tail and the output source with a pMOS pass

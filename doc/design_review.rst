@@ -323,7 +323,7 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        units gave 0.52, 0.48 and 0.56 (design notes).
      - buffer_pm at 10 pF: 82.5, 83.1 and 82.0 deg at tt, slow and fast (at least 70 by the
        budget, 55 by the specification); wake_overshoot_10p. At 10 pF the output rises at
-       most 0.10, 0.10 and 0.13 V/us at tt, slow and fast, about half the source limit,
+       most 0.10, 0.10 and 0.12 V/us at tt, slow and fast, about half the source limit,
        and after its first 22 to 27 mV at most 0.055, 0.039 and 0.077 V/us (wake records,
        design notes).
    * - 34

@@ -105,8 +105,7 @@ def wake_transient(runs, table):
     top.set_ylabel("mV")
     top.legend(fontsize=8)
     overshoot = max(figure_of(table, row, "tt") for row in ("wake_overshoot", "wake_overshoot_10p"))
-    top.set_title(f"wake at tt, code 16: a first wake, one dropped, one at the floor count "
-                  f"(overshoot at most {overshoot:.3f} mV)", fontsize=9)
+    top.set_title(f"three wakes at tt, code 16 (overshoot at most {overshoot:.4f} mV)", fontsize=9)
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=8)

@@ -60,7 +60,7 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
 | idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.266 | | | met |
 | idd_active | supply, 3.3 V | whole | at most 4 uA | 3.17 | | | met |
-| wake_settling | wake | whole | at most 1 mV | 0.380 | 0.225 | 0.217 | met |
+| wake_settling | wake | whole | at most 1 mV | 0.380 | 0.224 | 0.217 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 82.5 | 83.1 | 82.0 | met |
 | core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow |
 | wake_ready | wake | whole | at least 0 us | 13.3 | 11.2 | 15.4 | met |
@@ -81,7 +81,7 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00056 | 0.0011 | 0.093 | met |
 | wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.0011 | 0.00064 | 0.106 | met |
 | buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00044 | 0.0020 | 0.0011 | met |
-| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 3.25 | 6.76 | met |
+| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 3.24 | 6.76 | met |
 | wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.36 | 3.68 | 7.15 | met |
 | vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.9 (code 9) | 89.2 (code 31) | 13.0 (code 5) | met |
 | vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.6 worst | | | met |
@@ -156,8 +156,8 @@ configuration in `signoff/`, as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 20 minutes
-on 8 cores (1175 s, of which `make test` took 1158 s). Both configurations ended SIGNOFF OPEN,
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 18 minutes
+on 8 cores (1094 s, of which `make test` took 1084 s). Both configurations ended SIGNOFF OPEN,
 with the open items listed in `signoff/pending`. Five planted faults were caught: the buffer's
 Miller capacitor drawn at a ninth of its area (buffer_phase_margin), the buffer's first-stage
 clamp held through the precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged
