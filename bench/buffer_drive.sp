@@ -23,9 +23,8 @@ Cload vout 0 {cload}
 Iload vout 0 0
 
 * every node started at its running level, as in the buffer_pm bench
-.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
-+ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
-+ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(vout)=0.2
+.include buffer_running.inc
+.nodeset v(vout)=0.2
 .option itl1=1000
 
 .control

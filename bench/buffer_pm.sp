@@ -26,9 +26,8 @@ Cload vout 0 {cload}
 * generator and the buffer is therefore started at its running level: the start-up comparator
 * (idle) low, the mirror gates and the tail a threshold below vdda, and the gigaohm input and the
 * output at the core's level. Cold at 1.5 V the first Newton run needs the longer limit.
-.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
-+ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
-+ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(inp)=0.2 v(vout)=0.2
+.include buffer_running.inc
+.nodeset v(inp)=0.2 v(vout)=0.2
 .option itl1=1000
 
 .control

@@ -26,9 +26,8 @@ Xbuf vdda 0 bias_en bias_en_b en en_b nbias inp vout elkora_buffer
 Cload vout 0 {cload}
 
 * every node at its running level, as in the buffer_pm bench
-.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
-+ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
-+ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(inp)=0.2 v(vout)=0.2
+.include buffer_running.inc
+.nodeset v(inp)=0.2 v(vout)=0.2
 .option itl1=1000
 
 .control

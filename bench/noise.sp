@@ -24,9 +24,8 @@ Renb en_b 0 10k
 * The bias start-up acts on an enable edge, so its zero-current state is also a dc solution, and
 * at ss and 0 C Newton diverges from a cold start. Every node of the bias generator and the buffer
 * is started at its running level, as in the buffer_pm bench, and the core's output near its own.
-.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
-+ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
-+ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(vref)=0.2 v(vout)=0.2
+.include buffer_running.inc
+.nodeset v(vref)=0.2 v(vout)=0.2
 * Sparse's default pivots let Newton cycle on the core's replica-well node (leak) by 0.1 mV at
 * one mismatch sample; a larger relative pivot threshold converges it
 .option itl1=1000 pivrel=0.1

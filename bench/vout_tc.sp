@@ -30,9 +30,8 @@ Renb en_b 0 10k
 * Every node of the bias generator and the buffer is started at its running level, as in the
 * buffer_pm bench, and the core's output near its own: with the bias gate alone, the first point
 * of one code converged by no method at two of the 20 mismatch samples.
-.nodeset v(xbias.ngate)=0.6 v(xbias.pgate)={vdd-0.8} v(xbias.idle)=0.02 v(nbias)={vdd-0.9}
-+ v(xbuf.vbuf)={vdd} v(xbuf.tail)={vdd-0.4} v(xbuf.first)=0.6 v(xbuf.comp)=0.6 v(xbuf.mirror)=0.57
-+ v(xbuf.vpre)={vdd-0.5} v(xbuf.prech)=0.02 v(vref)=0.2 v(vout)=0.2
+.include buffer_running.inc
+.nodeset v(vref)=0.2 v(vout)=0.2
 .option itl1=1000
 
 .control

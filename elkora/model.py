@@ -269,7 +269,8 @@ def bench():
         target = os.path.join(folder, name)
         if not (os.path.exists(target) and os.path.samefile(source, target)):
             shutil.copy(source, target)
-    shutil.copy(os.path.join(ROOT, "bench", "core_drive.inc"), folder)
+    for include in ("core_drive.inc", "buffer_running.inc"):
+        shutil.copy(os.path.join(ROOT, "bench", include), folder)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
 
     # fit, then the transistors at the model's best code

@@ -172,6 +172,14 @@ def _window(time, values, start, stop):
     return [(t, v) for t, v in zip(time, values) if start <= t <= stop]
 
 
+def _settled(time, vout, rise, end, final):
+    """Time at which the output, from rise to end, enters 1 mV of final for good."""
+    window = _window(time, vout, rise, end)
+    if len(window) < 2:
+        raise measure.MeasureError(f"the wake from {rise:g} s holds {len(window)} points")
+    return measure.settle_time(*zip(*window), final, 1e-3) + window[0][0]
+
+
 # the enable's falling edge disturbs the output, so a wake's final value is read this long before it
 BEFORE_FALL = 50e-9
 BEFORE_RISE = 0.1e-6
@@ -189,10 +197,7 @@ def _wake(time, vout, vref, ready, rise, fall, logic):
     kick = measure.value_at(time, vref, end) - before
     last = measure.value_at(time, vout, end)
     final = last - kick
-    window = _window(time, vout, rise, end)
-    if len(window) < 2:
-        raise measure.MeasureError(f"the wake from {rise:g} s holds {len(window)} points")
-    settled = measure.settle_time(*zip(*window), final, 1e-3) + window[0][0]
+    settled = _settled(time, vout, rise, end, final)
     return {"final": final, "last": last, "kick": kick, "ready": ready_at, "settled": settled, "end": end}
 
 
@@ -255,8 +260,8 @@ def buffer_wake(folder):
     worst = measure.worst(overshoot)
     settle = {}
     for index in (0, 2):
-        window = _window(time, vout, spans[index][0], ends[index])
-        settle[index + 1] = measure.settle_time(*zip(*window), finals[index], 1e-3) + window[0][0] - spans[index][0]
+        rise = spans[index][0]
+        settle[index + 1] = _settled(time, vout, rise, ends[index], finals[index]) - rise
     slowest = measure.worst(settle)
     return {
         "overshoot_mv": overshoot[worst] * 1e3,

@@ -181,7 +181,7 @@ Python that has klayout.
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, one a bench, the drive that several share, the model's decks and the sequencer's testbench |
+| bench/ | ngspice decks, one a bench, the drive and the buffer's running levels that several share, the model's decks and the sequencer's testbench |
 | elkora/ | measurements read from bench records, the model, the sequencer bench's command |
 | signoff/ | locked limits, configuration, open items |
 | tests/ | unit tests, their cases, planted faults |
