@@ -157,7 +157,7 @@ configuration in `signoff/`, as CI runs them:
     make test
 
 The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 18 minutes
-on 8 cores (1094 s, of which `make test` took 1084 s). Both configurations ended SIGNOFF OPEN,
+on 8 cores (1062 s, of which `make test` took 1052 s). Both configurations ended SIGNOFF OPEN,
 with the open items listed in `signoff/pending`. Five planted faults were caught: the buffer's
 Miller capacitor drawn at a ninth of its area (buffer_phase_margin), the buffer's first-stage
 clamp held through the precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged
