@@ -14,13 +14,13 @@ Renb en_b_drive en_b 1k
 
 Xbias vdda 0 en en_b nbias elkora_bias
 
-* buffer as the load, enabled 2 us after the bias and disabled with it
+* buffer as the load, enabled 3 us after the bias as the sequencer does, and disabled with it
 * Its enable closes the supply switch of the tail and the output source, whose gates hang on nbias,
-* and swings the current from 7 % below final to 2.2 times final within about 10 ns (tt).
+* and swings the current from within 1 % of final to 2.0 to 2.8 times final within about 6 ns.
 * The precharge's gates on nbias load the start-up from the bias enable on.
 * Its disable pulls nbias back up within the enable edge, so the pin current is disturbed before en crosses half supply.
-Venbuf en_buf_drive 0 PWL(0 0 4u 0 4.01u {vdd} 12u {vdd} 12.01u 0 24u 0 24.01u {vdd})
-Venbufb en_buf_b_drive 0 PWL(0 {vdd} 4u {vdd} 4.01u 0 12u 0 12.01u {vdd} 24u {vdd} 24.01u 0)
+Venbuf en_buf_drive 0 PWL(0 0 5u 0 5.01u {vdd} 12u {vdd} 12.01u 0 25u 0 25.01u {vdd})
+Venbufb en_buf_b_drive 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 12u 0 12.01u {vdd} 25u {vdd} 25.01u 0)
 Renbuf en_buf_drive en_buf 1k
 Renbufb en_buf_b_drive en_buf_b 1k
 vibias nbias_load nbias 0
@@ -40,6 +40,7 @@ tran 5n 32u
 
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 wrdata bias_start.dat v(en) i(vibias)
 
 * start at 1 A so that a failed measure stands out
@@ -59,9 +60,18 @@ echo "ibias_ua = $&ibias_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "idd_off_na = $&idd_off_na"
 
-* enable and the buffer's enable held high while both supplies ramp from 0
+* the bias generator's own start: one enable with the buffer's enable held off, so the current
+* that it settles to is its own and not the one that the buffer's supply switch later sets
 let supply = v(vdda)[0]
 set supply_v = "$&supply"
+alter @ven[pwl] = [ 0 0 2u 0 2.01u $supply_v ]
+alter @venb[pwl] = [ 0 $supply_v 2u $supply_v 2.01u 0 ]
+alter @venbuf[pwl] = [ 0 0 1 0 ]
+alter @venbufb[pwl] = [ 0 $supply_v 1 $supply_v ]
+tran 5n 22u
+wrdata bias_start_own.dat v(en) i(vibias)
+
+* enable and the buffer's enable held high while both supplies ramp from 0
 alter @venb[pwl] = [ 0 0 1 0 ]
 alter @venbufb[pwl] = [ 0 0 1 0 ]
 foreach ramp 1u 1m

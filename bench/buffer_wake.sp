@@ -31,6 +31,7 @@ Cvref vref 0 2.5p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 save v(vout) v(en_bias_d)
 tran 10n 60u 0 10n
 wrdata buffer_wake.dat v(vout) v(en_bias_d)

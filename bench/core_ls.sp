@@ -3,8 +3,9 @@ core_ls: output against supply at each of the 32 trim codes
 .include ../spice/elkora_buffer.sp
 .param vdd=1.8
 
-Vsup vdda 0 {vdd}
+Vsup vdda 0 dc {vdd} pwl(0 0 1m {vdd})
 .include core_drive.inc
+.include core_nodesets.inc
 
 .control
 set num_threads=1
@@ -26,7 +27,7 @@ while code < 32
   end
   set name = core_ls_$&code
   dc vsup 1.5 3.3 0.05
-  wrdata $name v(vref)
+  wrdata $name v(vref) v(xcore.vreg)
   destroy dc1
   setplot op1
   let code = code + 1

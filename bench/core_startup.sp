@@ -10,6 +10,7 @@ Vsup vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 
 foreach code 0 16 31
   let bit = 0

@@ -3,7 +3,7 @@ model_compare: the core over temperature at the code that the model picks
 .include cells.spice
 .include code.inc
 
-Vsup vdda 0 {vdd}
+Vsup vdda 0 dc {vdd} pwl(0 0 1m {vdd})
 Xcore vdda 0 vref tn4 tn3 tn2 tn1 tn0 elkora_core
 
 * trim pins held to a rail through 10k
@@ -23,6 +23,8 @@ Xbuf vdda 0 0 vdda 0 vdda nbias vref vout elkora_buffer
 Rnb vdda nbias 1e12
 Cout vout 0 5p
 
+.include core_nodesets.inc
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -31,6 +33,6 @@ set wr_singlescale
 * second branch at 0 C, depending on the order of the devices in the netlist; KLU does not
 option klu
 dc temp 0 70 5
-wrdata compare v(vref)
+wrdata compare v(vref) v(xcore.vreg)
 .endc
 .end

@@ -2,8 +2,9 @@ model_fit: core operating points that the model is fitted to
 .include header.spice
 .include cells.spice
 
-Vsup vdda 0 {vdd}
+Vsup vdda 0 dc {vdd} pwl(0 0 1m {vdd})
 .include core_drive.inc
+.include core_nodesets.inc
 
 .control
 set num_threads=1
@@ -16,7 +17,7 @@ op
 
 * code 0: every unit off
 dc temp 0 70 35
-wrdata fit_code_0 v(vref) v(xcore.vbot)
+wrdata fit_code_0 v(vref) v(xcore.vbot) v(xcore.vreg)
 destroy all
 
 * code 31: every unit on
@@ -27,7 +28,7 @@ while bit < 5
   let bit = bit + 1
 end
 dc temp 0 70 35
-wrdata fit_code_31 v(vref) v(xcore.vbot)
+wrdata fit_code_31 v(vref) v(xcore.vbot) v(xcore.vreg)
 destroy all
 
 * line gain at 27 C and code 16

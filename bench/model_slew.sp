@@ -32,6 +32,7 @@ Cload vout 0 {cload}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set numdgt=15
 save v(inp) v(vout)
 tran 5n 22u 0 5n
 wrdata buffer_enable v(vout) v(inp)

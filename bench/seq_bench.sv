@@ -30,7 +30,7 @@ module seq_bench;
     logic [2:0] lags = 3'b010;
 
     // counts below the floor are raised to it
-    localparam int FLOOR = 16;
+    localparam int FLOOR = 17;
 
     int      table_cycles[9] = '{0, 1, 2, 3, FLOOR - 1, FLOOR, FLOOR + 1, 25, 63};
     realtime offsets[13] = '{0.0, 0.001, 0.01, 0.1, 1.0, 100.0, 300.0, 600.0, 900.0,
@@ -58,7 +58,7 @@ module seq_bench;
     endtask
 
     function automatic logic [2:0] expected(input int n);
-        return {n >= 2, n >= 4, n >= count + 2};
+        return {n >= 2, n >= 5, n >= count + 2};
     endfunction
 
     // icarus 13 gives $isunknown of any concatenation as 1, so the bits go through an argument
@@ -136,7 +136,7 @@ module seq_bench;
         lag_ns = t_bias - (first + 1000.0);
         check($sformatf("en_bias %0.3f ns after the rise", t_bias - rise),
               t_bias >= 0.0 && ($abs(lag_ns) < 0.01 || (near && $abs($abs(lag_ns) - 1000.0) < 0.01)));
-        check("en_buf two cycles after en_bias", t_buf >= 0.0 && $abs(t_buf - t_bias - 2000.0) < 0.01);
+        check("en_buf three cycles after en_bias", t_buf >= 0.0 && $abs(t_buf - t_bias - 3000.0) < 0.01);
         check($sformatf("ready %0d cycles after en_bias", n),
               t_ready >= 0.0 && $abs(t_ready - t_bias - 1000.0 * n) < 0.01);
         enable = 1'b0;
@@ -236,7 +236,7 @@ module seq_bench;
             clk_run = 1'b1;
             repeat (FLOOR + 4) @(posedge clk);
             #400 check("ready high after the clock restarted", ready === 1'b1);
-            check("en_buf two cycles after en_bias", $abs(t_buf - t_bias - 2000.0) < 0.01);
+            check("en_buf three cycles after en_bias", $abs(t_buf - t_bias - 3000.0) < 0.01);
             check("ready at the floor count after en_bias", $abs(t_ready - t_bias - 1000.0 * FLOOR) < 0.01);
             enable = 1'b0;
             cleared_at_once("enable low after the restart");

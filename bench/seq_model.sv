@@ -21,7 +21,7 @@ module seq_model #(
     assign on = (rst_n === 1'b1) && (enable === 1'b1);
 
     // counts below the floor are raised to it
-    localparam int FLOOR = 16;
+    localparam int FLOOR = 17;
 
     always_comb begin
         if (wake_cycles == 6'd0)

@@ -11,6 +11,8 @@ Vlogic vddd 0 {vdd_logic}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* times near a breakpoint lie closer than the default nine digits can tell apart
+set numdgt=15
 
 * Enable rises a quarter cycle after an edge each time. The first wake runs at the default
 * count until READY. With enable low, wake_cycles is set to 1, which the floor raises. The

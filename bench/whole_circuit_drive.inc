@@ -47,7 +47,7 @@ Crst rst_n 0 20f
 Cen enable 0 20f
 
 * the default charge tolerance (10 fC) is larger than the whole charge of a standard-cell node,
-* and the runs stalled at clock edges (timestep too small) until it was lowered to 0.01 fC
-* with a higher iteration limit
-.option chgtol=1e-17 itl4=100
+* and the runs stalled at clock and enable edges (timestep too small) until it was lowered to
+* 1 aC with a higher iteration limit
+.option chgtol=1e-18 itl4=100
 

@@ -28,7 +28,7 @@ trim_n[4:0]       input      vdda, static  temperature trim, code N is trim_n = 
 clk               input      vddd          1 MHz clock
 rst_n             input      vddd          asynchronous reset, active low
 enable            input      vddd          wake request, held high for the whole measurement
-wake_cycles[5:0]  input      vddd, static  READY delay in clock cycles, 0 selects 25, floor 16
+wake_cycles[5:0]  input      vddd, static  READY delay in clock cycles, 0 selects 25, floor 17
 ready             output     vddd          output valid
 ================  =========  ============  ==========================================================
 
@@ -45,8 +45,13 @@ clock frequency                      1           MHz
 load on vout                         5     10    pF
 =============================  ====  ====  ====  ====
 
-Enable must rise after vdda is up and must fall before vddd is removed. With vddd absent the
-level shifters settle disabled and the macro draws its power-down current.
+Enable must rise after vdda is up. rst_n must be low whenever vddd is below its range, as the
+system's brown-out reset of the logic domain holds it, so that a sag of vddd clears the
+sequencer and the next wake runs the whole sequence. The macro does not detect a sag itself.
+Each level shifter holds its enable only while vddd is above its drop-out level, 0.31 to
+0.64 V over the corners and vdda (levelshift, dropout_v), and below that level the sequencer's
+cells may still hold their state. With vddd absent, from the start or after it falls while the
+macro is awake, both level shifters settle disabled and the macro draws its power-down current.
 
 Wake-up sequence
 ----------------
@@ -59,8 +64,8 @@ edge. The edge that sees enable is the second rising edge of clk with rst_n and 
 signal       rises
 ===========  =====================================================================
 en_bias      at the edge that sees enable
-en_buf       two cycles later
-ready        wake_cycles cycles after en_bias (0 selects 25, counts below 16 count as 16)
+en_buf       three cycles later
+ready        wake_cycles cycles after en_bias (0 selects 25, counts below 17 count as 17)
 ===========  =====================================================================
 
 Enable low, or rst_n low, clears all three without a clock, so the system may stop clk
@@ -77,7 +82,18 @@ peak of VOUT above its settled value is 0.106 mV (fast, 10 pF; wake), so a wake 
 a dropped one is as clean as the first. While the bias generator starts, VOUT is held at vss
 within 1.75 mV, and after a disable it dips at most 1.46 mV below vss. At the buffer's enable
 edge it dips to 5.0, 3.9 and 8.5 mV below vss at tt, slow and fast for about 15 ns, before
-it rises (wake, 5 pF; 3.0, 2.2 and 5.5 mV with 10 pF).
+it rises (wake, 5 pF; 3.0, 2.2 and 5.5 mV with 10 pF). The dip is charge taken from vout as
+the buffer turns on. At tt with 5 pF, 19.2 fC go into the channel of the hold switch MN6 as
+en_b falls and 5.5 fC into the output device MP4 as its gate steps to vdda, 24.9 fC in all.
+With MN6 at half its width the dip is 3.7 mV, of which MN6 takes 12.8 fC (hand runs of the
+wake deck to 20 us, tt, 5 pF, with a current probe in each branch).
+
+The bias generator starts on its own within 5 % of its final current 1.89, 1.98 and 1.73 us
+after en_bias at tt, slow and fast (bias_start, own_start_us, with the buffer held off), so
+the three-cycle gap to en_buf leaves 1.11, 1.02 and 1.27 us of margin. At slow the current
+overshoots to 1.42 times its final value 0.31 us after enable. At tt and fast the start-up
+injector drives a short pulse first, 10 and 94 times the final current at 59 ns and 10 ns,
+and the current stays above twice its final value for about 0.7 us.
 
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
@@ -96,8 +112,9 @@ is the whole circuit with the extracted core and the other blocks as schematics,
 is a block's schematic, and model is the Python model (``elkora/model.py``) fitted to that
 run. Every figure is from ``signoff run signoff/elkora.toml`` in the last whole CI run, or
 from ``make model-records`` (written to ``doc/model_records.rst``) where the run column says
-records. The buffer_drive bench binds no row, so CI does not run it; its figures are from
-``signoff sim signoff/elkora.toml buffer_drive --corner CORNER`` on the same netlists.
+records. The buffer_drive, load_step and buffer_zout benches bind no row, so CI does not run
+them. Their figures are from ``signoff sim signoff/elkora.toml BENCH --corner CORNER`` on the
+same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +360,54 @@ records. The buffer_drive bench binds no row, so CI does not run it; its figures
      - V/us
      - schematic
      - buffer_drive
+   * - VOUT droop under a load step
+     - 1 uA for 10 us, 10 ns edges, 10 pF, awake
+     - 14.7
+     - 18.9
+     - 23.3
+     - mV
+     - whole
+     - load_step
+   * - VOUT back within 1 mV after the load step
+     - 1 uA, 10 pF
+     - 3.85
+     - 5.11
+     - 6.35
+     - us
+     - whole
+     - load_step
+   * - VOUT overshoot at the load's release
+     - 1 uA, 10 pF
+     - 15.0
+     - 19.7
+     - 24.7
+     - mV
+     - whole
+     - load_step
+   * - VOUT back within 1 mV after the release
+     - 1 uA, 10 pF
+     - 3.89
+     - 5.40
+     - 7.12
+     - us
+     - whole
+     - load_step
+   * - closed-loop output impedance
+     - 10 Hz, 10 pF
+     - 36.0
+     - 38.1
+     - 40.5
+     - ohm
+     - schematic
+     - buffer_zout
+   * - closed-loop output impedance
+     - 10 kHz, 10 pF
+     - 1383
+     - 2081
+     - 2882
+     - ohm
+     - schematic
+     - buffer_zout
    * - buffer settling to 1 mV after its enable
      - bias running, step to code 16's output
      - 8.20
@@ -425,6 +490,11 @@ the code best for VOUT), so the buffer adds an offset but little drift. The rise
 and fall rates are those of the loop's own bandwidth on a 100 mV step: the Miller slew
 limit, the 200 nA tail into 2 pF, is 0.1 V/us, and the source limit into 10 pF is 0.18 to
 0.32 V/us.
+
+A sampling load sees the load step's droop and recovery. After 10 us of a 1 uA load VOUT
+sits 0.08, 0.14 and 0.07 mV below its unloaded level at tt, slow and fast (load_step), and
+the output impedance of 36 to 41 ohm at 10 Hz rises to 1.4 to 2.9 kohm at 10 kHz, where the
+loop gain has fallen. A load that samples again before the recovery sees the droop.
 
 Trim
 ----

@@ -100,6 +100,38 @@ The core's operating points followed the order of the netlist
    replica-well node at one mismatch sample (model records, sample 3). Whether a supply
    step can throw the running core onto the second solution has not been run.
 
+Core figures trusted the solver's choice of solution
+   KLU landed every first point on the working solution, but nothing in a run showed that
+   it had. A point on the second solution (VREF 0.545 V, VREG 1.47 V) or on the loop's
+   zero-current state would still have printed a figure. Every core bench that reads an
+   operating point or a DC sweep (core_tc, core_ls, and the model's fit, comparison and
+   noise decks) now includes one file of nodesets, ``bench/core_nodesets.inc``. It runs
+   a 3 s start-up transient from a 1 ms supply ramp at code 16, at the run's own corner,
+   temperature and supply, and sets the nodesets to its end. It then runs the same start-up
+   at codes 0 and 31, 0, 35 and 70 C and 1.5 and 3.3 V, and writes their ends and their
+   drift over the last 0.5 s. Each bench prints branch_ok, which is 1 when every VREF and
+   VREG that it reads lies within the range of those ends, widened by 5 mV on VREF and
+   20 mV on VREG. Otherwise it prints no figure, so that its rows fail. A start-up that
+   still moves by more than a tenth of that widening stops the bench. The first try
+   allowed 0.1 mV of drift on VREF, and one mismatch sample at slow stopped on 0.26 mV at
+   code 31, 0 C and 3.3 V (``signoff sim`` core_tc, slow, sample 15).
+
+   The solvers are chosen per bench. core_tc, core_ls and the model's fit and comparison
+   sweeps use KLU from the nodesets, because Sparse's pivots follow the netlist's order. The
+   solver and well points of core_tc are transient operating points (``optran``, 50 s from
+   a 1 ms ramp), since Newton's last step to the lower gmin stalls at 0 C. The noise deck
+   keeps Sparse with a pivot threshold of 0.1 and gmin and source stepping only, because
+   ngspice 45 runs no .noise under KLU, and a point that the steppings miss must fail
+   rather than fall back to a transient. The nodesets first held the supply's ramp in the
+   transient operating points as well, which start from each source's value at time zero:
+   the solver and well points then read 0 V at vdda 0 V, and branch_ok was 0 at tt
+   (``signoff sim`` core_tc). The bench now sets vsup flat at its DC value before those
+   points. With the check in place, branch_ok is 1 at tt, slow and fast in core_tc
+   (including 20 mismatch samples at tt), core_ls and model. tc_trimmed (26.7, 99.3 and
+   12.5 ppm/C) and line_sensitivity (0.045, 0.032 and 0.145 %/V) are those of the runs
+   before it, and vref_error_mv is 0.086, 0.197 and 0.514 mV (``signoff sim``, extracted
+   core).
+
 n-well leakage at 70 C at the slow corner
    With the core rebuilt, the output at 70 C moved 1.34 mV with against without the n-well
    diodes at slow (``signoff sim`` core_tc, well_shift_mv). The M5 and trim wells leak about
@@ -410,6 +442,29 @@ Offset against the enable kick
    buffer deck (model records) and 3.30 mV in the vout_tc bench, whose netlist holds the
    same devices in another order.
 
+bias_startup timed the bench's buffer edge
+   bias_startup read 2.01 us at every corner, because the bench enabled the buffer 2 us
+   after the bias generator and that edge swings the bias current to about twice its final
+   value. A band about the current just before that edge would also mislead, since at slow
+   that current is still 4 to 5 % high. The bench now has a first case with the buffer's
+   enable held off, and own_start_us is the last exit from 5 % of the current that this
+   case settles to: 1.89, 1.98 and 1.73 us at tt, slow and fast (``signoff sim``
+   bias_start). Against the sequencer's former two-cycle gap that left 0.11, 0.02 and
+   0.27 us, under half a cycle, so the sequencer took a third cycle (Sequencer). The
+   bench's buffer edge moved to 3 us with it, and bias_startup now reads 3.01 us at every
+   corner, still the edge and not the start.
+
+The dip at the buffer's enable
+   At the buffer's enable VOUT dips 5.0 mV below vss at tt with 5 pF for about 15 ns (wake).
+   Two hand runs of the wake deck to 20 us at tt, 5 pF, with a zero-volt probe in each
+   branch on vout, gave the charge taken from vout. With MN6 at 20 um by 0.5 um the dip is
+   4.97 mV (24.9 fC on 5 pF), of which MN6 takes 19.2 fC as en_b falls and MP4 5.5 fC as
+   its gate, vbuf, steps from about 1.3 V to vdda when MPS closes. With MN6 at 10 um the dip
+   is 3.74 mV, with 12.8 fC from MN6 and 5.5 fC from MP4. MN6's share falls by a third,
+   not a half, because the narrower switch returns less of its charge to vss during the
+   edge. The circuit is unchanged. A half-size dummy of MN6 switched by en would cancel
+   its share if a load needed it, and MP4's 1.1 mV would remain.
+
 Top level
 ---------
 
@@ -427,6 +482,50 @@ Level shifter draws 50 uA with vddd absent
    y floated to 1.8 V at vdda 3.3 V, so the out_b inverter conducted (supply, tt, 3.3 V:
    idd_no_vddd_na of 50390). An nMOS of 0.3 um by 1 um, gated by x, now holds y low once x
    is high. The same run gives 1.45 nA.
+
+Level shifters stay enabled when vddd falls
+   With the macro awake and vddd falling to 0 in 10 us, enable, rst_n and clk with it, both
+   enables stayed high to the end of a 200 us run, and vdda drew 2.85, 2.26 and 4.01 uA at
+   tt, slow and fast (whole circuit, extracted core). With both input pull-downs off, the
+   cross-coupled latch keeps whatever state it holds, and MN3 holds only the off state. With
+   vddd at 0 from the start, the operating point at tt and 1.8 V had both enables high, so
+   idd_no_vddd was met on the solver's choice of state. The fix is a weak pMOS pull-up on x
+   (MPW, 0.3 um by 200 um), which leaves disabled as the only state without vddd. Its gate
+   is on vddd rather than vss. Both gates hold the off state in the same way once vddd is
+   gone, but the vddd gate makes the pull-up weakest while the shifter is enabled (hand
+   runs of one shifter, 20 fF loads):
+
+   ==========================================  ============  ============
+   pull-up gate                                vss           vddd
+   ==========================================  ============  ============
+   enabled current, tt, 3.3 V, vddd 1.2 V      0.149 uA      0.049 uA
+   enabled current, ff, 0 C, 3.3 V, 1.08 V     0.175 uA      0.068 uA
+   enabled current at 1.5 V, any corner        0.014 to      below
+                                               0.022 uA      1 nA
+   flip, ss, 0 C, 3.3 V, vddd 1.08 V           9.17 ns       5.38 ns
+   drop-out of vddd, ss, 0 C, 3.3 V            0.654 V       0.635 V
+   drop-out of vddd, ff, 70 C, 1.5 V           0.362 V       0.312 V
+   ==========================================  ============  ============
+
+   Over tt, ss, ff, sf and fs at 0 and 70 C and vdda 1.5 and 3.3 V, the vddd-gated pull-up
+   left every enable below 82 nV at an operating point with vddd at 0, turned an enabled
+   shifter off within 0.81 us of a 10 ns fall of vddd, and drew no more while disabled than
+   before. A planted fault removes it, and levelshift_off_no_vddd fails.
+
+   With the macro awake and vddd falling to 0 in 10 us, both enables now drop at vddd of
+   about 0.52 V at tt and 0.40 V at fast (3.3 V) and near 0 V at slow (1.5 V), and vdda
+   then draws 0.266 nA at tt and 3.3 V, its power-down current (``signoff sim`` supply,
+   idd_vddd_lost_na). As they drop, vdda sees a pulse of about 0.1 us, 240 uA at its peak
+   and 2.5 pC at tt and 3.3 V, while the slowly falling x node passes through the output
+   inverter's shoot-through. The pull-up also sets a drop-out level of vddd, below which an
+   enable falls while the sequencer's cells may still hold their state (0.31 to 0.64 V,
+   levelshift, dropout_v). The datasheet therefore requires rst_n low whenever vddd is below
+   its range. A read-back of en_bias into the vddd domain that clears the sequencer was not
+   taken, because it needs a down-shifter from vdda, a synchroniser and a further input of
+   the sequencer, with a drop-out level of its own, while the system's brown-out reset
+   already exists. vddd_sag runs a sag to 0.6 V for 10 us with rst_n low through it, and
+   READY stays below 83 uV during the sag and the wake after it meets the wake rows' limits
+   at tt, slow and fast (``signoff sim`` vddd_sag).
 
 Supply current with vddd absent caught the core's start-up
    With the rebuilt core, idd_no_vddd_na was 4.03 nA at tt and 3.3 V (``signoff sim``
@@ -452,6 +551,37 @@ Timestep too small at a clock edge
    record was cut to 40 us, with enable at 3.75 us, and the wake bench takes about
    4 minutes a corner.
 
+The wake stalled again at slow after the sequencer's third cycle
+   With the two-flop buffer delay and the level shifters' pull-up, the wake at slow stopped
+   at 35.0 us with 5 pF (a clock edge, trouble with node vlogic#branch) and at 31.75 us with
+   10 pF (enable's fall, node xtop.xseq.2), while tt completed (``signoff sim`` wake and hand
+   runs of its deck). Without the pull-up the same deck still stopped at 31.75 us, inside
+   the tie-high cell, so the pull-up is not the cause. Hand runs of the slow deck compared
+   three remedies. A transient iteration limit of 500 stopped at 31.75 us in the shifter's
+   x node. A shunt of 1e15 ohm on every node completed, but moved VOUT by 0.16 mV at slow,
+   where the core runs on picoamperes (172.59 mV against 172.43 mV). A charge tolerance of
+   1 aC completed at both loads and takes about 13 minutes a load at slow against 11. The
+   whole-circuit benches now take 1 aC. With it the wake completed at tt, slow and fast with
+   5 and 10 pF (hand runs of the signoff decks, 12.5 to 13.7 minutes each).
+
+Supply and sag benches stopped at slow with the lower charge tolerance
+   With 1 aC and a largest step of 20 ns, the supply run stopped at slow at 2.005 us, a
+   clock edge (vsup#branch), and the deck from before the vddd-loss case stopped at the
+   same point (hand run). It now takes 5 ns steps at most, as the wake bench does, and
+   completes at tt, slow and fast in about 11 minutes. vddd_sag with 5 ns steps stopped at
+   slow at 46.5 us, as en_bias rose after the sag (vlogic#branch). With 2 ns it completes,
+   and its settle error agrees within 0.001 mV with a run at 10 aC (hand run), so the bench
+   takes 2 ns and about 16 minutes a corner. In the supply bench's runs without vddd, the
+   clock was a pulse of zero height, which still sets a breakpoint at every edge, and its
+   1.5 s start-up for the branch check ran at about 0.3 ms of circuit time a minute. The
+   clock is now a flat pwl there, and the start-up takes under a minute.
+
+Wake records with repeated times
+   A completed wake at tt failed its post with "0 enables in the record". ngspice had taken
+   steps of 0.04 ps at a breakpoint, and wrdata printed both times as 2.75000000e-05, so the
+   record's time did not rise and every crossing search refused it. The benches that write
+   transient records now print 15 digits (``set numdgt=15``).
+
 Sequencer
 ---------
 
@@ -468,6 +598,18 @@ The clear was released by enable at any time against clk
    keeps 0.305 mV and 18.2 us of READY margin at tt, 0.279 mV and 15.9 us at slow
    (``signoff sim`` wake). The counter now counts up from zero, because a load of a
    pin-dependent value on an asynchronous clear does not map onto the kit's flops.
+
+A two-cycle gap left the bias generator's start no margin
+   The buffer was enabled two cycles after the bias generator, and the bias generator's own
+   start takes 1.89, 1.98 and 1.73 us at tt, slow and fast (``signoff sim`` bias_start,
+   own_start_us), so the gap left 0.02 us at slow. The buffer's delay is now a two-flop
+   shift, and en_buf follows en_bias by three cycles. The floor of the ready count went
+   from 16 to 17 with it, because the buffer's settling, counted from the edge that sees
+   enable, starts one cycle later. seq_bench checks the three cycles and the new floor on
+   the RTL and on the gate netlist. The smallest count settled at READY is now 13, 15 and
+   11 at tt, slow and fast, and at the floor READY comes 4.93, 2.98 and 6.75 us after the
+   output is within 1 mV with 5 pF, and 5.37, 3.48 and 7.14 us with 10 pF (hand runs of the
+   wake's signoff decks with the charge tolerance of 1 aC).
 
 Icarus runs no timing check of the cells
    ``python3 -m elkora.seq_bench`` runs the same bench on the RTL and on the synthesised

@@ -3,8 +3,8 @@ Design review
 
 The tables hold each finding of the architecture's design review, each case of the second
 review of the architecture, each finding of the review of the first circuit and of the revised
-core, and the findings of the review of the drawn core and the whole specification that are
-fixed so far, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
+core, and the findings of the reviews of the drawn core and the whole specification and of
+the clean wake that are fixed so far, with the fix taken here and the run that covers it. A run named as ``signoff sim`` is
 ``signoff sim signoff/elkora.toml BENCH --corner CORNER``, on the schematic where the row says
 so and otherwise on the core's own extracted netlist. "Not run" means that no simulation of
 the case has been made yet.
@@ -336,3 +336,96 @@ extracted core, at 5 pF and at 10 pF (the bench's cload).
        is not drawn yet.
      - wake vref_kick_mv 0.403, 0.357 and 0.149 mV at tt, slow and fast; offset sigma over
        the 20 samples at tt 4.24 mV (model records).
+
+Findings of the review of the clean wake
+----------------------------------------
+
+Findings 38 to 43 and 45 are fixed below. Findings 37, 44 and 46 concern a change of the
+trim code and the supply steps and are not fixed yet. The start from the second state of
+the core in a supply-step bench, which finding 41 also asks for, is not run yet, because
+that bench does not exist yet. Runs named ``signoff sim`` use the whole circuit with the
+extracted core, and the level shifter, bias generator and buffer as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 38
+     - serious
+     - The level shifters have no defined state without vddd, so both enables stay high when
+       vddd falls while the macro is awake, and the operating point with vddd at 0 is the
+       solver's choice.
+     - A weak pMOS pull-up on each shifter's x node (MPW, 0.3 um by 200 um, gate on vddd),
+       which leaves disabled as the only state without vddd. It draws 0.05 uA while enabled
+       at tt and 3.3 V and nothing while disabled (design notes, Top level).
+     - levelshift at tt, slow and fast (``signoff sim``, schematic): the highest enable output
+       at an operating point with vddd at 0 is 82 nV (fast), both enables are off 0.08 to
+       0.48 us after vddd reaches 0, and the pull-up flips in 5.38 ns at slow and 3.3 V.
+       supply at tt and 3.3 V: 0.266 nA once vddd has fallen with the macro awake (own row
+       idd_vddd_lost). The planted fault levelshift_no_pull_up removes the pull-up.
+   * - 39
+     - minor
+     - VOUT dips 3.9 to 8.5 mV below vss at the buffer's enable edge, cause not found.
+     - The cause is stated from two hand runs at tt, 5 pF: MN6 takes 19.2 fC and MP4 5.5 fC
+       from vout, 4.97 mV in all, and with MN6 at half its width the dip is 3.74 mV. The
+       circuit is unchanged, because a 15 ns dip below vss before the rise costs no
+       settling (design notes, Bias generator and buffer).
+     - Hand runs of the wake deck at tt, 5 pF, MN6 at 20 um and at 10 um, with a current
+       probe in each branch on vout.
+   * - 40
+     - minor
+     - bias_startup reads the bench's buffer edge, not the bias generator's start, and the
+       bias current enters its band about 0.1 us before the sequencer's buffer enable at
+       slow.
+     - bias_start prints own_start_us, the start with the buffer's enable held off. It is
+       1.89, 1.98 and 1.73 us, which left 0.11, 0.02 and 0.27 us against a two-cycle gap,
+       so the sequencer enables the buffer three cycles after the bias generator (floor
+       17). The bench's buffer edge follows at 3 us.
+     - bias_start at tt, slow and fast (``signoff sim``, own_start_us and own_margin_us,
+       1.11, 1.02 and 1.27 us of margin); seq_bench checks en_buf three cycles after
+       en_bias; wake_ready_floor.
+   * - 41
+     - serious
+     - A core figure from an operating point could lie on the second solution of the loop
+       and nothing would reject it.
+     - One include of nodesets from a start-up transient at the run's own corner, and a
+       branch check against the ends of start-ups at codes 0 and 31, 0 to 70 C, 1.5 and
+       3.3 V. A bench off the branch prints branch_ok 0 and no figure (design notes, Core).
+     - core_tc, core_ls and model at tt, slow and fast, branch_ok 1 (``signoff sim``);
+       supply at tt and fast, 3.3 V, and slow, 1.5 V, branch_ok 1; unit tests of the check in tests/test_measure.py.
+   * - 42
+     - minor
+     - No load transient or output impedance is given.
+     - A load_step bench and a buffer_zout bench, reported in the datasheet and bound by no
+       row.
+     - load_step at tt, slow and fast: droop 18.9, 23.3 and 14.7 mV, back within 1 mV in
+       5.1, 6.4 and 3.8 us; buffer_zout 38, 41 and 36 ohm at 10 Hz and 2.1, 2.9 and
+       1.4 kohm at 10 kHz (``signoff sim``).
+   * - 43
+     - serious
+     - The pull-up sets a drop-out level of vddd, above which the sequencer still holds its
+       state, so a sag turns the enables off with READY high.
+     - The datasheet states the drop-out level, 0.31 to 0.64 V over the corners and vdda,
+       and requires rst_n low whenever vddd is below its range (the system's brown-out
+       reset), so that a sag re-runs the whole sequence. A read-back of en_bias into the vddd
+       domain was not taken, because it needs a down-shifter from vdda, a synchroniser and a
+       further input of the sequencer, with a drop-out level of its own, while the system
+       already has the brown-out reset.
+     - levelshift, dropout_v at tt, slow and fast; vddd_sag at tt, slow and fast (``signoff
+       sim``): READY at most 83 uV during the sag, and after it an error of 0.373, 0.198 and
+       0.323 mV 20 us after rst_n's release, a peak of at most 0.074 mV above the settled
+       output and READY 12.9, 10.8 and 14.7 us after the output is within 1 mV (own rows
+       vddd_sag_ready_low, vddd_sag_settling, vddd_sag_overshoot and vddd_sag_ready).
+   * - 45
+     - minor
+     - Against the current just before the buffer's enable, the own start reads a false
+       margin.
+     - own_start_us is taken against the current that the case with the buffer's enable
+       held off settles to, and its record must be flat over its last 2 us.
+     - bias_start at tt, slow and fast (``signoff sim``); unit tests of the own start in
+       tests/test_post.py.

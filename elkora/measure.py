@@ -1,6 +1,7 @@
 """Figures taken from simulated waveforms and sweeps."""
 
 import math
+import os
 
 
 class MeasureError(ValueError):
@@ -143,3 +144,60 @@ def print_figures(figures):
     """Figures as a bench prints them, one "name = value" a line."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+# widening of the reach, for codes, temperatures and supplies between the start-ups'
+REACH_MARGIN = {"vref": 5e-3, "vreg": 20e-3}
+# a start-up's end counts as reached when it moved less than a tenth of that over its last 0.5 s
+REACH_DRIFT = {"vref": 0.5e-3, "vreg": 2e-3}
+REACH_COLUMNS = ("vref", "vreg", "vref_drift", "vreg_drift")
+
+
+def branch_ranges(columns, margin=REACH_MARGIN):
+    """VREF and VREG ranges of the working branch, from the ends of the core's start-up transients.
+
+    columns: vref, vreg and their drifts over each start-up's last 0.5 s, as the core_reach file
+    of bench/core_nodesets.inc holds them. Each range runs from the lowest to the highest end,
+    widened by margin.
+    """
+    for name in REACH_COLUMNS:
+        if name not in columns:
+            raise MeasureError(f"the start-up reach has no column {name}")
+    if not columns["vref"]:
+        raise MeasureError("the start-up reach holds no run")
+    ranges = {}
+    for name in ("vref", "vreg"):
+        ends, drifts = columns[name], columns[f"{name}_drift"]
+        if len(ends) != len(drifts) or not all(map(math.isfinite, list(ends) + list(drifts))):
+            raise MeasureError(f"the start-up reach of {name} is not a column of numbers")
+        if max(map(abs, drifts)) > REACH_DRIFT[name]:
+            raise MeasureError(f"a start-up's {name} still moves {max(map(abs, drifts)):.3g} V in its last 0.5 s")
+        ranges[name] = (min(ends) - margin[name], max(ends) + margin[name])
+    return ranges
+
+
+def on_branch(vreg, vref, ranges):
+    """True when every point (vreg, vref) lies inside ranges["vreg"] and ranges["vref"]."""
+    if vreg is None or vref is None:
+        raise MeasureError("a branch point is missing")
+    vreg, vref = list(vreg), list(vref)
+    if not vreg or len(vreg) != len(vref):
+        raise MeasureError(f"{len(vreg)} values of vreg against {len(vref)} of vref")
+    if not all(map(math.isfinite, vreg + vref)):
+        raise MeasureError("a branch point is not a finite number")
+    try:
+        (vreg_low, vreg_high), (vref_low, vref_high) = ranges["vreg"], ranges["vref"]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the branch ranges need a low and a high end for vreg and vref") from None
+    return all(vreg_low <= g <= vreg_high and vref_low <= r <= vref_high for g, r in zip(vreg, vref))
+
+
+def branch_holds(folder, stems, reach="core_reach"):
+    """Whether every point in the wrdata files stems (columns v(vref) and v(xcore.vreg)) of folder
+    lies on the working branch that the start-up reach file of the same run gives."""
+    ranges = branch_ranges(read_columns(os.path.join(folder, reach), REACH_COLUMNS))
+    for stem in stems:
+        columns = read_columns(os.path.join(folder, stem), ["v(vref)", "v(xcore.vreg)"])
+        if not on_branch(columns["v(xcore.vreg)"], columns["v(vref)"], ranges):
+            return False
+    return True

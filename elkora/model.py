@@ -269,17 +269,22 @@ def bench():
         target = os.path.join(folder, name)
         if not (os.path.exists(target) and os.path.samefile(source, target)):
             shutil.copy(source, target)
-    for include in ("core_drive.inc", "buffer_running.inc"):
+    for include in ("core_drive.inc", "buffer_running.inc", "core_nodesets.inc"):
         shutil.copy(os.path.join(ROOT, "bench", include), folder)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
 
-    # fit, then the transistors at the model's best code
+    # fit, then the transistors at the model's best code; each deck that holds the core writes its
+    # own start-up reach, and a point off the branch leaves every figure out
     _simulate(folder, "model_fit")
+    if not measure.branch_holds(folder, ["fit_code_0", "fit_code_31", "fit_line"]):
+        return {"branch_ok": 0}
     core = fit_core(*read_fit(folder), supply)
     code = core.best_code()
     with open(os.path.join(folder, "code.inc"), "w") as handle:
         handle.write(".param " + " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(5)) + "\n")
     _simulate(folder, "model_compare")
+    if not measure.branch_holds(folder, ["compare"]):
+        return {"branch_ok": 0}
     columns = measure.read_columns(os.path.join(folder, "compare"), ["v(vref)"])
     temps, volts = columns["temp-sweep"], columns["v(vref)"]
     if [round(temp, 6) for temp in temps] != TEMPERATURES:
@@ -289,6 +294,8 @@ def bench():
     # buffer and noise
     for deck in ("model_buffer", "model_slew", "model_noise"):
         _simulate(folder, deck)
+    if not measure.branch_holds(folder, ["noise_op"]):
+        return {"branch_ok": 0}
     buffer, settle = read_buffer(folder)
     noise = measure.read_columns(os.path.join(folder, "noise_density"), ["onoise_spectrum"])
     vn = noise_rms(noise["frequency"], noise["onoise_spectrum"])
@@ -299,6 +306,7 @@ def bench():
                   handle, indent=1)
 
     return {
+        "branch_ok": 1,
         "vref_error_mv": error * 1e3,
         "model_best_code": code,
         "model_tc_best_ppm": core.tc_ppm(code),

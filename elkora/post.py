@@ -35,23 +35,36 @@ def device_step(folder):
 
 
 def core_tc(folder):
+    points = ("coarse", "fine", "hot", "bare")
+    stems = [f"core_tc_{code}" for code in CODES] + [f"core_tc_{point}" for point in points]
+    if not measure.branch_holds(folder, stems):
+        return {"branch_ok": 0}
     curves = _curves(folder, "core_tc", CODES)
     tc = {code: measure.box_tc_ppm(*curve) for code, curve in curves.items()}
     code = measure.best(tc)
     temps, volts = curves[code]
+
+    # code 16 from transient operating points
+    vref = {point: measure.read_columns(os.path.join(folder, f"core_tc_{point}"), ["v(vref)"])["v(vref)"][0]
+            for point in points}
     return {
+        "branch_ok": 1,
         "tc_best_ppm": tc[code],
         "best_code": code,
         "tc_untrimmed_ppm": tc[16],
         "vref_mv": measure.value_at(temps, volts, 27) * 1e3,
+        "solver_shift_mv": abs(vref["fine"] - vref["coarse"]) * 1e3,
+        "well_shift_mv": abs(vref["hot"] - vref["bare"]) * 1e3,
     }
 
 
 def core_ls(folder):
+    if not measure.branch_holds(folder, [f"core_ls_{code}" for code in CODES]):
+        return {"branch_ok": 0}
     curves = _curves(folder, "core_ls", CODES)
     sensitivity = {code: measure.line_sensitivity_pct_per_v(*curve) for code, curve in curves.items()}
     code = measure.worst(sensitivity)
-    return {"ls_pct_per_v": sensitivity[code], "ls_worst_code": code}
+    return {"branch_ok": 1, "ls_pct_per_v": sensitivity[code], "ls_worst_code": code}
 
 
 STARTUP_CODES = (0, 16, 31)
@@ -114,6 +127,37 @@ def _ramp_start(path, enabled):
 STARTED_CURRENT = 1e-9
 
 
+# the sequencer enables the buffer three clock cycles after the bias generator
+BUFFER_GAP = 3e-6
+# the last 2 us of the own-start record must lie within a fifth of the 5 % band
+OWN_TAIL = 2e-6
+OWN_TAIL_DRIFT = 0.01
+
+
+def _own_start(path):
+    """Start of the bias current on one enable with the buffer held off, against its own final value."""
+    columns = measure.read_columns(path, ["v(en)", "i(vibias)"])
+    time, current = columns["time"], columns["i(vibias)"]
+    spans = _enables(time, columns["v(en)"])
+    if len(spans) != 1 or spans[0][1] < time[-1]:
+        raise measure.MeasureError(f"{path}: {len(spans)} enables, one held to the end needed")
+    rise = spans[0][0]
+    window = [(t, i) for t, i in zip(time, current) if t >= rise]
+    final = current[-1]
+    if abs(final) < STARTED_CURRENT:
+        raise measure.MeasureError(f"{path}: the current ends at {final:.3g} A, so the bias generator did not start")
+    tail = [i for t, i in window if t >= time[-1] - OWN_TAIL]
+    if time[-1] - rise < 2 * OWN_TAIL or max(abs(i - final) for i in tail) > abs(final) * OWN_TAIL_DRIFT:
+        raise measure.MeasureError(f"{path}: the current is still moving at the end of the record")
+    start = measure.settle_time(*zip(*window), final, abs(final) * 0.05) + window[0][0] - rise
+
+    # The enable edge couples a short pulse of the opposite sign into the pin, so the peak is
+    # taken in the direction of the settled current.
+    direction = math.copysign(1.0, final)
+    peak = max(i * direction for _, i in window)
+    return {"start": start, "final": abs(final), "peak": peak}
+
+
 def bias_start(folder):
     columns = measure.read_columns(os.path.join(folder, "bias_start.dat"), ["v(en)", "i(vibias)"])
     time, current = columns["time"], columns["i(vibias)"]
@@ -134,6 +178,7 @@ def bias_start(folder):
         band = abs(finals[index]) * 0.05
         starts[index] = measure.settle_time(*zip(*window), finals[index], band) + window[0][0] - rise
     index = measure.worst(starts)
+    own = _own_start(os.path.join(folder, "bias_start_own.dat"))
 
     # each ramp must end at the current of the last enable
     enabled = finals[len(finals) - 1]
@@ -144,6 +189,10 @@ def bias_start(folder):
         "start_worst_enable": index + 1,
         "ramp_start_us": ramps[ramp] * 1e6,
         "ramp_start_worst_ramp_us": ramp,
+        "own_start_us": own["start"] * 1e6,
+        "own_margin_us": (BUFFER_GAP - own["start"]) * 1e6,
+        "own_peak_ratio": own["peak"] / own["final"],
+        "own_ua": own["final"] * 1e6,
     }
 
 
@@ -162,9 +211,75 @@ def levelshift(folder):
         start = measure.first_crossing(time, columns["v(in)"], half_logic, rising=rising)
         flips[edge] = measure.first_crossing(time, columns["v(out)"], half_analog, rising=rising, start=start) - start
     static = {level: abs(measure.value_at(time, columns["i(vdda)"], when)) for level, when in STATIC_TIMES.items()}
-    return {
+    figures = {
         "flip_ns": flips[measure.worst(flips)] * 1e9,
         "idd_static_pa": static[measure.worst(static)] * 1e12,
+    }
+    figures.update(_no_vddd(folder))
+    return figures
+
+
+# an enable is on above 90 % of vdda and off below 10 %
+ENABLED = 0.9
+DISABLED = 0.1
+OFF_INSTANCES = ["v(off15)", "v(off18)", "v(off33)"]
+DROP_OUTPUTS = ["v(drop_bias)", "v(drop_buf)"]
+
+
+class StillEnabled(measure.MeasureError):
+    """An enable output that does not fall within the record."""
+
+
+def _last_exit_below(time, values, level):
+    """Time after which the waveform stays below level for the rest of the record."""
+    if values[-1] >= level:
+        raise StillEnabled(f"the output ends at {values[-1]:.3g} V, not below {level:.3g} V")
+    for index in range(len(values) - 1, -1, -1):
+        if values[index] >= level:
+            t0, v0, t1, v1 = time[index], values[index], time[index + 1], values[index + 1]
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise measure.MeasureError("the output never was above the level")
+
+
+def _no_vddd(folder):
+    """Enable outputs without vddd: at an operating point, after a fall of vddd, and the drop-out level."""
+    off = measure.read_columns(os.path.join(folder, "levelshift_off.dat"), OFF_INSTANCES)
+    figures = {"off_no_vddd_v": max(off[name][0] for name in OFF_INSTANCES)}
+
+    # A shifter that stays enabled has no drop-off time or drop-out level. Those figures are
+    # left out, so that their rows fail, and the operating point's figure still stands.
+    try:
+        figures.update(_drop_off(folder))
+    except StillEnabled as error:
+        print(f"levelshift: {error}", file=sys.stderr)
+    return figures
+
+
+def _drop_off(folder):
+    """Time to both enables off after vddd falls, and the vddd at which an enable is lost."""
+    drop = measure.read_columns(
+        os.path.join(folder, "levelshift_drop.dat"),
+        ["v(vdda_drop)", "v(vddd_drop)", *DROP_OUTPUTS, "v(vddd_slow)", "v(out_slow)"],
+    )
+    time, vdda = drop["time"], drop["v(vdda_drop)"][0]
+    fall = measure.first_crossing(time, drop["v(vddd_drop)"], drop["v(vddd_drop)"][0] / 2, rising=False)
+    gone = measure.first_crossing(time, drop["v(vddd_drop)"], 1e-3, rising=False, start=fall)
+    offs = {}
+    for name in DROP_OUTPUTS:
+        if measure.value_at(time, drop[name], fall) < ENABLED * vdda:
+            raise measure.MeasureError(f"{name} is not enabled before vddd falls")
+        offs[name] = _last_exit_below(time, drop[name], DISABLED * vdda)
+
+    # drop-out: vddd at the enable's first fall through half vdda on the slow ramp
+    if drop["v(out_slow)"][0] < ENABLED * vdda:
+        raise measure.MeasureError("the slow-ramp shifter is not enabled at the start")
+    try:
+        lost = measure.first_crossing(time, drop["v(out_slow)"], vdda / 2, rising=False)
+    except measure.MeasureError:
+        raise StillEnabled("the slow-ramp shifter stays enabled with vddd at 0") from None
+    return {
+        "drop_off_us": (offs[measure.worst(offs)] - gone) * 1e6,
+        "dropout_v": measure.value_at(time, drop["v(vddd_slow)"], lost),
     }
 
 
@@ -311,6 +426,95 @@ def vout_tc(folder):
     }
 
 
+# READY below this is low at every corner, whose lowest logic supply is 1.08 V
+READY_HIGH = 0.5
+# the output before the load must be flat within a tenth of the settling band
+SETTLED_DRIFT = 0.1e-3
+LOAD_BAND = 1e-3
+BEFORE_EDGE = 0.1e-6
+
+
+def load_step(folder):
+    columns = measure.read_columns(os.path.join(folder, "load_step.dat"), ["v(vout)", "v(ready)", "i(vload)"])
+    time, vout, load = columns["time"], columns["v(vout)"], columns["i(vload)"]
+    if min(columns["v(ready)"]) < READY_HIGH:
+        raise measure.MeasureError("READY is not high over the whole record")
+    if max(load) <= 0:
+        raise measure.MeasureError("no current is drawn from vout")
+    on = measure.first_crossing(time, load, max(load) / 2, rising=True)
+    off = measure.first_crossing(time, load, max(load) / 2, rising=False, start=on)
+
+    # reference levels, each read just before its edge
+    resting = [volts for t, volts in zip(time, vout) if t <= on - BEFORE_EDGE]
+    if len(resting) < 2 or max(resting) - min(resting) > SETTLED_DRIFT:
+        raise measure.MeasureError("vout is not settled before the load")
+    unloaded = measure.value_at(time, vout, on - BEFORE_EDGE)
+    loaded = measure.value_at(time, vout, off - BEFORE_EDGE)
+    under = _window(time, vout, on, off - BEFORE_EDGE)
+    after = _window(time, vout, off, time[-1])
+    if len(under) < 2 or len(after) < 2:
+        raise measure.MeasureError("the record holds too few points under the load or after it")
+
+    # Both recoveries are timed back to within 1 mV of the unloaded output, the error that a
+    # sampling load sees. The loaded level differs from it by the output impedance times the load.
+    settle = measure.settle_time(*zip(*under), unloaded, LOAD_BAND) + under[0][0] - on
+    release_settle = measure.settle_time(*zip(*after), unloaded, LOAD_BAND) + after[0][0] - off
+    return {
+        "droop_mv": (unloaded - min(volts for _, volts in under)) * 1e3,
+        "settle_us": settle * 1e6,
+        "release_overshoot_mv": (max(volts for _, volts in after) - loaded) * 1e3,
+        "release_settle_us": release_settle * 1e6,
+        "load_shift_mv": (loaded - unloaded) * 1e3,
+    }
+
+
+# a sag must take vddd at least this far below its level
+SAG_DEPTH = 0.1
+
+
+def _sag(time, vddd):
+    """Span of the sag: vddd below the middle of its first and its lowest level."""
+    high, low = vddd[0], min(vddd)
+    if low > high * (1 - SAG_DEPTH):
+        raise measure.MeasureError(f"vddd only falls from {high:.3g} V to {low:.3g} V, so the record holds no sag")
+    middle = (high + low) / 2
+    start = measure.first_crossing(time, vddd, middle, rising=False)
+    end = measure.first_crossing(time, vddd, middle, rising=True, start=start)
+    return start, end
+
+
+def vddd_sag(folder):
+    columns = measure.read_columns(
+        os.path.join(folder, "vddd_sag.dat"), ["v(vout)", "vref", "v(ready)", "v(vddd)", "v(rst_n)"]
+    )
+    time, vout, vref, ready = columns["time"], columns["v(vout)"], columns["vref"], columns["v(ready)"]
+    logic = columns["v(vddd)"][0]
+    start, end = _sag(time, columns["v(vddd)"])
+    if measure.first_crossing(time, ready, logic / 2, rising=True) > start:
+        raise measure.MeasureError("READY is not high before the sag, so the macro was not awake")
+    during = [volts for _, volts in _window(time, ready, start, end)]
+    if not during:
+        raise measure.MeasureError("the sag holds no point of READY")
+    if min(during) > logic / 2:
+        raise measure.MeasureError("READY stays high through the sag")
+
+    # the wake after the sag starts when rst_n is released and runs to the end of the record
+    rise = measure.first_crossing(time, columns["v(rst_n)"], logic / 2, rising=True, start=start)
+    after = _wake(time, vout, vref, ready, rise, math.inf, logic)
+    error = measure.value_at(time, vout, rise + 20e-6) - after["final"]
+    overshoot = _overshoots(time, vout, [(rise, after["end"])], [after["last"]])[1]
+    return {
+        "ready_sag_max_v": max(during),
+        "settle_error_mv": abs(error) * 1e3,
+        "ready_margin_us": (after["ready"] - after["settled"]) * 1e6,
+        "vout_mv": after["final"] * 1e3,
+        "vref_kick_mv": abs(after["kick"]) * 1e3,
+        "settle_us": (after["settled"] - rise) * 1e6,
+        "ready_us": (after["ready"] - rise) * 1e6,
+        "overshoot_mv": overshoot * 1e3,
+    }
+
+
 BENCHES = {
     "device_step": device_step,
     "core_tc": core_tc,
@@ -321,6 +525,8 @@ BENCHES = {
     "wake": wake,
     "buffer_wake": buffer_wake,
     "vout_tc": vout_tc,
+    "load_step": load_step,
+    "vddd_sag": vddd_sag,
 }
 
 

@@ -33,7 +33,7 @@ module elkora_seq (
     // ready count: 0 selects 25, and counts below the floor are raised to it. The floor is the
     // smallest count at which the buffered output is within 1 mV at every corner and load, plus
     // two cycles (wake bench).
-    localparam logic [5:0] FLOOR = 6'd16;
+    localparam logic [5:0] FLOOR = 6'd17;
 
     logic [5:0] target;
     always_comb begin
@@ -46,18 +46,20 @@ module elkora_seq (
     end
 
     // buffer delay and ready count, from the edge that sees enable
-    logic       buf_delay;
+    // en_buf follows en_bias by three cycles: the bias generator's own start takes up to 1.98 us
+    // (bias_start, slow), which leaves a two-cycle gap no margin
+    logic [1:0] buf_delay;
     logic [5:0] count;
 
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
-            buf_delay <= 1'b0;
+            buf_delay <= 2'b00;
             en_buf    <= 1'b0;
             ready     <= 1'b0;
             count     <= 6'd0;
         end else begin
-            buf_delay <= en_bias;
-            en_buf    <= buf_delay;
+            buf_delay <= {buf_delay[0], en_bias};
+            en_buf    <= buf_delay[1];
 
             if (!ready)
                 count <= count + 6'd1;

@@ -18,6 +18,11 @@ XMP2 y x vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1
 * holds y low once x is high: without vddd both input pull-downs are off and y would float
 * to mid-rail, where the out_b inverter draws tens of microamperes
 XMN3 y x vss vss sg13_hv_nmos w=0.3u l=1u ng=1
+* pull-up on x, gate on vddd: without vddd it is fully on and pulls x high, so disabled is the
+* only state left, and with vddd present it is the weakest at the top of vdda. While enabled it
+* draws 0.05 uA at tt, 3.3 V (0.07 uA at ff, 0 C) and nothing from 1.8 V down; disabled, none.
+* 200 um long: mn1 still flips x in 5.4 ns at ss, 0 c, 3.3 v against 1.08 v
+XMPW x vddd vdda vdda sg13_hv_pmos w=0.3u l=200u ng=1
 
 * output inverters on vdda
 * drives about 20 ff

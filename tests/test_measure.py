@@ -133,3 +133,87 @@ def test_read_columns_refuses_bad_files(name):
 def test_read_columns_wants_its_columns():
     with pytest.raises(measure.MeasureError):
         measure.read_columns(os.path.join(CASES, "wrdata_three_points.txt"), ["v(vout)"])
+
+
+# working branch at tt: vreg 0.96 to 1.20 V, vref 0.183 to 0.208 V
+RANGES = {"vreg": (0.94, 1.22), "vref": (0.178, 0.213)}
+
+
+def test_a_point_on_the_branch():
+    assert measure.on_branch([1.04], [0.194], RANGES)
+    assert measure.on_branch([0.94, 1.22], [0.178, 0.213], RANGES)
+
+
+@pytest.mark.parametrize("vreg, vref", [
+    (0.93, 0.194),   # vreg too low
+    (1.47, 0.194),   # vreg too high: the second state's level
+    (1.04, 0.0),     # vref too low: the loop's zero-current state
+    (1.04, 0.545),   # vref too high: the second state's level
+])
+def test_a_point_off_the_branch(vreg, vref):
+    assert not measure.on_branch([vreg], [vref], RANGES)
+    # one point off among points on the branch, first and last
+    assert not measure.on_branch([vreg, 1.04], [vref, 0.194], RANGES)
+    assert not measure.on_branch([1.04, vreg], [0.194, vref], RANGES)
+
+
+@pytest.mark.parametrize("vreg, vref, ranges", [
+    (None, [0.194], RANGES),
+    ([1.04], None, RANGES),
+    ([], [], RANGES),
+    ([1.04, 1.05], [0.194], RANGES),
+    ([float("nan")], [0.194], RANGES),
+    ([1.04], [0.194], {"vref": (0.178, 0.213)}),
+])
+def test_a_missing_branch_value_fails(vreg, vref, ranges):
+    with pytest.raises(measure.MeasureError):
+        measure.on_branch(vreg, vref, ranges)
+
+
+def reach(vrefs, vregs, drift=0.0):
+    return {"vref": vrefs, "vreg": vregs, "vref_drift": [drift] * len(vrefs), "vreg_drift": [drift] * len(vregs)}
+
+
+def test_branch_ranges_span_the_reach_in_either_order():
+    expected = {"vref": (0.180, 0.215), "vreg": (0.90, 1.26)}
+    for vrefs, vregs in (([0.185, 0.210], [0.92, 1.24]), ([0.210, 0.185], [1.24, 0.92])):
+        ranges = measure.branch_ranges(reach(vrefs, vregs), {"vref": 5e-3, "vreg": 20e-3})
+        for name in expected:
+            assert ranges[name] == pytest.approx(expected[name])
+
+
+def test_branch_ranges_refuse_an_unsettled_or_missing_reach():
+    with pytest.raises(measure.MeasureError):
+        measure.branch_ranges(reach([0.185, 0.210], [0.92, 1.24], drift=1e-3))
+    falling = reach([0.185, 0.210], [0.92, 1.24])
+    falling["vreg_drift"] = [0.0, -3e-3]
+    with pytest.raises(measure.MeasureError):
+        measure.branch_ranges(falling)
+    with pytest.raises(measure.MeasureError):
+        measure.branch_ranges(reach([], []))
+    incomplete = reach([0.185], [0.92])
+    del incomplete["vreg_drift"]
+    with pytest.raises(measure.MeasureError):
+        measure.branch_ranges(incomplete)
+
+
+def write_columns(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_branch_holds_over_every_file(tmp_path):
+    write_columns(tmp_path / "core_reach", ["code", "temp", "supply", *measure.REACH_COLUMNS],
+                  [(0, 0, 1.5, 0.206, 0.961, 0, 0), (31, 70, 3.3, 0.183, 1.200, 0, 0)])
+    write_columns(tmp_path / "on", ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(0, 0.206, 0.96), (70, 0.183, 1.20)])
+    write_columns(tmp_path / "off", ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(0, 0.545, 1.47), (70, 0.183, 1.20)])
+    assert measure.branch_holds(str(tmp_path), ["on"])
+    assert not measure.branch_holds(str(tmp_path), ["on", "off"])
+    assert not measure.branch_holds(str(tmp_path), ["off", "on"])
+    with pytest.raises(measure.MeasureError):
+        measure.branch_holds(str(tmp_path), ["on", "missing"])
+    os.remove(tmp_path / "core_reach")
+    with pytest.raises(measure.MeasureError):
+        measure.branch_holds(str(tmp_path), ["on"])

@@ -1,8 +1,12 @@
 import math
+import os
+import shutil
 
 import pytest
 
 from elkora import measure, post
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def write(path, names, rows):
@@ -16,12 +20,30 @@ def temps():
     return [5.0 * index for index in range(15)]
 
 
+def core_reach(folder):
+    """A start-up reach as bench/core_nodesets.inc writes it: vreg 0.96 to 1.20 V, vref 0.183 to 0.208 V."""
+    write(folder / "core_reach", ["code", "temp", "supply", *measure.REACH_COLUMNS],
+          [(0, 0, 1.5, 0.208, 0.96, 0, 0), (31, 70, 3.3, 0.183, 1.20, 0, 0)])
+
+
+def core_tc_points(folder, vreg=1.04):
+    """Code 16's transient operating points, 0.1 mV apart between the solver settings and 0.3 mV with the wells."""
+    for point, vref in (("coarse", 0.2), ("fine", 0.2001), ("hot", 0.1953), ("bare", 0.195)):
+        write(folder / f"core_tc_{point}", ["v(vref)", "v(xcore.vreg)"], [(vref, vreg)])
+
+
 @pytest.mark.parametrize("flat", [7, 20])
 def test_core_tc_picks_the_flattest_code(tmp_path, flat):
+    core_reach(tmp_path)
+    core_tc_points(tmp_path)
     for code in range(32):
         slope = (code - flat) * 2e-6
-        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)"], [(t, 0.2 + slope * (t - 27)) for t in temps()])
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)", "v(xcore.vreg)"],
+              [(t, 0.2 + slope * (t - 27), 1.04) for t in temps()])
     figures = post.core_tc(str(tmp_path))
+    assert figures["branch_ok"] == 1
+    assert figures["solver_shift_mv"] == pytest.approx(0.1)
+    assert figures["well_shift_mv"] == pytest.approx(0.3)
     assert figures["best_code"] == flat
     assert figures["tc_best_ppm"] == pytest.approx(0.0, abs=1e-9)
     slope = (16 - flat) * 2e-6
@@ -31,8 +53,29 @@ def test_core_tc_picks_the_flattest_code(tmp_path, flat):
 
 
 def test_core_tc_needs_every_code(tmp_path):
+    core_reach(tmp_path)
+    core_tc_points(tmp_path)
     for code in range(31):
-        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)"], [(t, 0.2) for t in temps()])
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(t, 0.2, 1.04) for t in temps()])
+    with pytest.raises(measure.MeasureError):
+        post.core_tc(str(tmp_path))
+
+
+@pytest.mark.parametrize("point", ["core_tc_0", "core_tc_31", "core_tc_fine"])
+def test_core_tc_prints_no_figure_off_the_branch(tmp_path, point):
+    core_reach(tmp_path)
+    core_tc_points(tmp_path)
+    for code in range(32):
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(t, 0.2, 1.04) for t in temps()])
+    # the second state: vreg 1.47 V, vref 0.545 V
+    write(tmp_path / point, ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(t, 0.545, 1.47) for t in temps()])
+    assert post.core_tc(str(tmp_path)) == {"branch_ok": 0}
+
+
+def test_core_tc_fails_without_the_reach(tmp_path):
+    core_tc_points(tmp_path)
+    for code in range(32):
+        write(tmp_path / f"core_tc_{code}", ["temp-sweep", "v(vref)", "v(xcore.vreg)"], [(t, 0.2, 1.04) for t in temps()])
     with pytest.raises(measure.MeasureError):
         post.core_tc(str(tmp_path))
 
@@ -40,12 +83,25 @@ def test_core_tc_needs_every_code(tmp_path):
 @pytest.mark.parametrize("steep", [4, 29])
 def test_core_ls_picks_the_steepest_code(tmp_path, steep):
     supplies = [1.5 + 0.1 * index for index in range(19)]
+    core_reach(tmp_path)
     for code in range(32):
         slope = 2e-3 if code == steep else 1e-4
-        write(tmp_path / f"core_ls_{code}", ["v-sweep", "v(vref)"], [(v, 0.2 + slope * (v - 1.5)) for v in supplies])
+        write(tmp_path / f"core_ls_{code}", ["v-sweep", "v(vref)", "v(xcore.vreg)"],
+              [(v, 0.2 + slope * (v - 1.5), 1.04) for v in supplies])
     figures = post.core_ls(str(tmp_path))
+    assert figures["branch_ok"] == 1
     assert figures["ls_worst_code"] == steep
     assert figures["ls_pct_per_v"] == pytest.approx(3.6e-3 / (0.2018 * 1.8) * 100, rel=1e-6)
+
+
+def test_core_ls_prints_no_figure_below_the_branch(tmp_path):
+    core_reach(tmp_path)
+    supplies = [1.5 + 0.1 * index for index in range(19)]
+    for code in range(32):
+        # code 9 falls to the loop's zero-current state at the lowest supply
+        write(tmp_path / f"core_ls_{code}", ["v-sweep", "v(vref)", "v(xcore.vreg)"],
+              [(v, 0.0 if (code == 9 and v < 1.55) else 0.2, 1.04) for v in supplies])
+    assert post.core_ls(str(tmp_path)) == {"branch_ok": 0}
 
 
 @pytest.mark.parametrize("slow", [0, 31])
@@ -119,6 +175,7 @@ def start_records(folder, enable_taus=(0.3e-6, 0.3e-6), ramp_taus=(0.3e-6, 0.3e-
     bias_record(folder / "bias_start.dat", enable_taus)
     ramp_record(folder / "bias_start_ramp_1u", 1e-6, ramp_taus[0])
     ramp_record(folder / "bias_start_ramp_1m", 1e-3, ramp_taus[1], rows_per_us=10)
+    shutil.copy(os.path.join(CASES, "bias_start_own_clean.dat"), folder / "bias_start_own.dat")
 
 
 @pytest.mark.parametrize("taus,worst", [((1e-6, 0.3e-6), 1), ((0.3e-6, 1e-6), 2)])
@@ -346,6 +403,30 @@ def levelshift_record(path, rise_ns, fall_ns, idd_high, idd_low, names=("v(in)",
         out_high = 1000 + rise_ns <= index < 3000 + fall_ns
         rows.append((t, 1.2 if high else 0.0, 3.3 if out_high else 0.0, 1.2, 3.3, -(idd_high if high else idd_low)))
     write(path, ["time", *names], rows)
+    no_vddd_records(os.path.dirname(path), (1e-9, 2e-9, 3e-9), 0.3e-6, 0.5e-6, 70e-6)
+
+
+def no_vddd_records(folder, offs, bias_off_s, buf_off_s, slow_off_s, enabled=True):
+    """Off outputs at 1.5, 1.8 and 3.3 V; vddd gone at 10.1 us, each enable falling in 10 ns at
+    its given delay after that; the slow ramp of vddd from 1.08 V at 20 us to 0 at 120 us."""
+    write(os.path.join(folder, "levelshift_off.dat"), ["vdda", "v(off15)", "v(off18)", "v(off33)"], [(1.5, *offs)])
+    vdda, gone = 3.3, 10.1e-6
+
+    def enable(t, off_at):
+        if not enabled and t < gone:
+            return 0.0
+        return vdda if t < off_at else max(0.0, vdda * (1 - (t - off_at) / 10e-9))
+
+    # 0.1 us steps, and 1 ns steps through each enable's fall so that its 10 % crossing is resolved
+    times = sorted({round(index * 0.1e-6, 12) for index in range(1301)} | {round(gone + index * 1e-9, 12) for index in range(1001)})
+    rows = []
+    for t in times:
+        drop = 1.08 if t <= 10e-6 else max(0.0, 1.08 * (1 - (t - 10e-6) / 0.1e-6))
+        slow = 1.08 if t <= 20e-6 else max(0.0, 1.08 * (1 - (t - 20e-6) / 100e-6))
+        rows.append((t, vdda, drop, enable(t, gone + bias_off_s), enable(t, gone + buf_off_s), slow,
+                     vdda if t < slow_off_s else 0.0))
+    write(os.path.join(folder, "levelshift_drop.dat"),
+          ["time", "v(vdda_drop)", "v(vddd_drop)", "v(drop_bias)", "v(drop_buf)", "v(vddd_slow)", "v(out_slow)"], rows)
 
 
 @pytest.mark.parametrize("rise_ns,fall_ns", [(5, 9), (9, 5)])
@@ -368,6 +449,50 @@ def test_levelshift_fails_without_the_supply_columns(tmp_path):
 
 def test_levelshift_fails_when_the_output_never_falls(tmp_path):
     levelshift_record(tmp_path / "levelshift.dat", 5, 4000, 16e-12, 37e-12)
+    with pytest.raises(measure.MeasureError):
+        post.levelshift(str(tmp_path))
+
+
+@pytest.mark.parametrize("offs", [(0.02, 0.05, 0.01), (0.05, 0.01, 0.02)])
+def test_levelshift_takes_the_highest_output_without_vddd(tmp_path, offs):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12)
+    no_vddd_records(str(tmp_path), offs, 0.3e-6, 0.5e-6, 70e-6)
+    assert post.levelshift(str(tmp_path))["off_no_vddd_v"] == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("bias_off,buf_off", [(0.3e-6, 0.8e-6), (0.8e-6, 0.3e-6)])
+def test_levelshift_drop_off_waits_for_the_later_enable(tmp_path, bias_off, buf_off):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12)
+    no_vddd_records(str(tmp_path), (0, 0, 0), bias_off, buf_off, 70e-6)
+    # the later enable passes 10 % of vdda 9 ns into its 10 ns fall
+    assert post.levelshift(str(tmp_path))["drop_off_us"] == pytest.approx(0.809, abs=1e-4)
+
+
+def test_levelshift_dropout_is_vddd_where_the_enable_falls(tmp_path):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12)
+    # vddd 1.08 V x (120 - 70) / 100 at the fall
+    figures = post.levelshift(str(tmp_path))
+    assert figures["dropout_v"] == pytest.approx(0.54, abs=0.011)
+
+
+@pytest.mark.parametrize("buf_off,slow_off", [(1.0, 70e-6), (0.5e-6, 1.0)])
+def test_levelshift_leaves_out_the_drop_off_of_a_shifter_that_stays_on(tmp_path, buf_off, slow_off):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12)
+    no_vddd_records(str(tmp_path), (1.5, 1.8, 3.3), 0.3e-6, buf_off, slow_off)
+    figures = post.levelshift(str(tmp_path))
+    assert figures["off_no_vddd_v"] == pytest.approx(3.3)
+    assert "drop_off_us" not in figures and "dropout_v" not in figures
+
+
+@pytest.mark.parametrize("case", ["not enabled", "missing", "missing drop"])
+def test_levelshift_fails_without_a_drop_off(tmp_path, case):
+    levelshift_record(tmp_path / "levelshift.dat", 5, 9, 16e-12, 37e-12)
+    if case == "not enabled":
+        no_vddd_records(str(tmp_path), (0, 0, 0), 0.3e-6, 0.5e-6, 70e-6, enabled=False)
+    elif case == "missing":
+        os.remove(tmp_path / "levelshift_off.dat")
+    else:
+        os.remove(tmp_path / "levelshift_drop.dat")
     with pytest.raises(measure.MeasureError):
         post.levelshift(str(tmp_path))
 
@@ -425,3 +550,146 @@ def test_vout_tc_fails_when_the_buffer_is_not_running(tmp_path):
     write(tmp_path / "vout_tc_5", ["temp-sweep", "v(vref)", "v(vout)"], rows)
     with pytest.raises(measure.MeasureError, match="not running"):
         post.vout_tc(str(tmp_path))
+
+
+# the clean own-start case: enable crosses half supply at 2.005 us, a -300 nA pulse on its edge,
+# a peak of 284 nA (1.42 times 200 nA) at 2.3 us, and the last exit from 200 +- 10 nA at 3.9 us
+OWN_CLEAN = os.path.join(CASES, "bias_start_own_clean.dat")
+
+
+def test_own_start_is_the_last_exit_from_the_band(tmp_path):
+    own = post._own_start(OWN_CLEAN)
+    assert own["start"] == pytest.approx(1.895e-6, abs=1e-9)
+    assert own["final"] == pytest.approx(200e-9)
+    assert own["peak"] / own["final"] == pytest.approx(1.42, abs=1e-6)
+
+
+def test_bias_start_prints_the_own_start(tmp_path):
+    start_records(tmp_path)
+    figures = post.bias_start(str(tmp_path))
+    assert figures["own_start_us"] == pytest.approx(1.895, abs=1e-3)
+    assert figures["own_margin_us"] == pytest.approx(3.0 - 1.895, abs=1e-3)
+    assert figures["own_peak_ratio"] == pytest.approx(1.42, abs=1e-6)
+    assert figures["own_ua"] == pytest.approx(0.2, abs=1e-9)
+
+
+def own_record(path, peaks, final=200e-9, end=22e-6, enables=((2e-6, None),)):
+    """Enable edges of 10 ns; the current rises and passes through one bump per peak, 1 us apart from 1 us on."""
+    rows = []
+    for index in range(int(end / 10e-9) + 1):
+        t = index * 10e-9
+        high = any(rise <= t and (fall is None or t < fall) for rise, fall in enables)
+        current = 0.0
+        if t >= enables[0][0]:
+            current = final * (1 - math.exp(-(t - enables[0][0]) / 0.1e-6))
+            for number, peak in enumerate(peaks):
+                current += final * (peak - 1) * math.exp(-(((t - enables[0][0] - 1e-6 - number * 1e-6) / 0.1e-6) ** 2))
+        rows.append((t, 1.8 if high else 0.0, current))
+    write(path, ["time", "v(en)", "i(vibias)"], rows)
+
+
+@pytest.mark.parametrize("peaks", [(1.42, 1.2), (1.2, 1.42)])
+def test_own_start_takes_the_higher_peak(tmp_path, peaks):
+    own_record(tmp_path / "own.dat", peaks)
+    own = post._own_start(str(tmp_path / "own.dat"))
+    assert own["peak"] / own["final"] == pytest.approx(1.42, abs=2e-3)
+
+
+@pytest.mark.parametrize("peaks", [(1.42, 1.2), (1.2, 1.42)])
+def test_own_start_is_timed_from_the_enable(tmp_path, peaks):
+    # Both bumps leave the band, the later one 2 us after the enable. It falls back to 5 % above
+    # final where (peak - 1) exp(-x^2) = 0.05, so the larger bump first gives the earlier time.
+    own_record(tmp_path / "own.dat", peaks)
+    own = post._own_start(str(tmp_path / "own.dat"))
+    later = peaks[1] - 1
+    assert own["start"] == pytest.approx(2e-6 + 0.1e-6 * math.sqrt(math.log(later / 0.05)), abs=15e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "two enables", "still moving", "dead"])
+def test_bias_start_fails_on_a_bad_own_record(tmp_path, case):
+    start_records(tmp_path)
+    path = tmp_path / "bias_start_own.dat"
+    if case == "missing":
+        path.unlink()
+    elif case == "garbled":
+        path.write_text(path.read_text().replace("2.840000e-07", "2.84OOOOe-07"))
+    elif case == "two enables":
+        own_record(path, (1.42,), enables=((2e-6, 12e-6), (14e-6, None)))
+    elif case == "still moving":
+        own_record(path, (1.42,), end=2.6e-6)
+    else:
+        own_record(path, (1.42,), final=1e-13)
+    with pytest.raises(measure.MeasureError):
+        post.bias_start(str(tmp_path))
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
+
+
+# The clean load-step case: the load's edges cross 0.5 uA at 40.005 and 50.005 us. The output
+# droops from 200 to 180 mV and is back within 1 mV at 43.805 us, holds 199.6 mV under the load,
+# then rises to 215 mV and is back within 1 mV at 53.505 us.
+LOAD_CLEAN = os.path.join(CASES, "load_step_clean.dat")
+
+
+def test_load_step_figures(tmp_path):
+    shutil.copy(LOAD_CLEAN, tmp_path / "load_step.dat")
+    figures = post.load_step(str(tmp_path))
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(3.8, abs=1e-6)
+    assert figures["release_overshoot_mv"] == pytest.approx(15.4, abs=1e-6)
+    assert figures["release_settle_us"] == pytest.approx(3.5, abs=1e-6)
+    assert figures["load_shift_mv"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def piecewise(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    raise ValueError(f"{t} lies outside the points")
+
+
+def load_record(path, vout, load=((34, 0), (40, 0), (40.01, 1e-6), (50, 1e-6), (50.01, 0), (62, 0)), ready=1.2):
+    """vout in mV and the load in A, both given as corners in us, with a point each microsecond."""
+    times = sorted({t for t, _ in vout} | {t for t, _ in load} | set(range(34, 63)))
+    rows = [(t * 1e-6, piecewise(vout, t) * 1e-3, ready, piecewise(load, t)) for t in times]
+    write(path, ["time", "v(vout)", "v(ready)", "i(vload)"], rows)
+
+
+@pytest.mark.parametrize("troughs", [(180, 188), (188, 180)])
+def test_load_step_takes_the_deeper_trough(tmp_path, troughs):
+    vout = [(34, 200), (40, 200), (40.5, troughs[0]), (41, 195), (41.5, troughs[1]), (44, 200), (50, 200), (50.5, 210), (54, 200), (62, 200)]
+    load_record(tmp_path / "load_step.dat", vout)
+    figures = post.load_step(str(tmp_path))
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=1e-6)
+    # timed to the last exit, on the rise from the second trough, from the load's edge at 40.005 us
+    back = 41.5 + 2.5 * (199 - troughs[1]) / (200 - troughs[1])
+    assert figures["settle_us"] == pytest.approx(back - 40.005, abs=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(215, 208), (208, 215)])
+def test_load_step_takes_the_higher_release_peak(tmp_path, peaks):
+    vout = [(34, 200), (40, 200), (40.5, 190), (44, 200), (50, 200), (50.5, peaks[0]), (51, 205), (51.5, peaks[1]), (54, 200), (62, 200)]
+    load_record(tmp_path / "load_step.dat", vout)
+    figures = post.load_step(str(tmp_path))
+    assert figures["release_overshoot_mv"] == pytest.approx(15.0, abs=1e-6)
+    assert figures["droop_mv"] == pytest.approx(10.0, abs=1e-6)
+    back = 51.5 + 2.5 * (peaks[1] - 201) / (peaks[1] - 200)
+    assert figures["release_settle_us"] == pytest.approx(back - 50.005, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "ready low", "unsettled", "no load", "never back"])
+def test_load_step_fails_on_a_bad_record(tmp_path, case):
+    path = tmp_path / "load_step.dat"
+    clean = [(34, 200), (40, 200), (40.5, 180), (44, 200), (50, 200), (50.5, 215), (54, 200), (62, 200)]
+    if case == "garbled":
+        shutil.copy(os.path.join(CASES, "load_step_garbled.dat"), path)
+    elif case == "ready low":
+        load_record(path, clean, ready=0.0)
+    elif case == "unsettled":
+        load_record(path, [(34, 195), *clean[1:]])
+    elif case == "no load":
+        load_record(path, clean, load=((34, 0), (62, 0)))
+    elif case == "never back":
+        load_record(path, clean[:2] + [(40.5, 180), (62, 190)])
+    with pytest.raises(measure.MeasureError):
+        post.load_step(str(tmp_path))
+    assert post.main(["post", "load_step", str(tmp_path)]) == 1

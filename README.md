@@ -130,13 +130,16 @@ corners outside CI are in `doc/crossings.rst` (`make crossings`).
 | clk | vddd | 1 MHz clock |
 | rst_n | vddd | asynchronous reset, active low |
 | enable | vddd | wake request, held high for the whole measurement |
-| wake_cycles[5:0] | vddd, static | READY delay in clock cycles from the edge that sees enable, 0 selects 25 and values below 16 count as 16 |
+| wake_cycles[5:0] | vddd, static | READY delay in clock cycles from the edge that sees enable, 0 selects 25 and values below 17 count as 17 |
 | ready | vddd | output valid |
 
 The edge that sees enable is the second rising edge of clk with rst_n and enable high, because
 the release of the sequencer's clear passes a two-flop synchroniser. Enable must rise after vdda
-is up, and must fall before vddd is removed. With vddd absent the level shifters settle
-disabled. The datasheet gives the timing and the electrical characteristics.
+is up, and rst_n must be low whenever vddd is below its range (the system's brown-out reset),
+because each level shifter drops its enable once vddd falls below 0.31 to 0.64 V while the
+sequencer's cells may still hold their state. With vddd absent, or lost while the macro is
+awake, the level shifters settle disabled. The datasheet gives the timing and the electrical
+characteristics.
 
 ## Build and check
 
