@@ -29,7 +29,7 @@ alter @ven[pwl] = [ 0 0 3.75u 0 3.755u $logic_v 40u $logic_v 50u 0 ]
 save i(vsup) v(ready) v(xtop.en_bias) v(xtop.en_buf) v(vddd) v(xtop.xcore.vreg) v(xtop.vref)
 * The largest step is 5 ns, as in the wake bench. With 20 ns the slow corner stopped at the
 * clock's fall at 2 us (timestep too small).
-tran 20n 200u 0 5n
+tran 20n 80u 0 5n
 wrdata lost.dat i(vsup) v(ready) v(xtop.en_bias) v(xtop.en_buf) v(vddd)
 let vreg_high = vecmax(v(xtop.xcore.vreg))
 set vreg_high = "$&vreg_high"
@@ -50,9 +50,11 @@ let idd_active_ua = -idd_active * 1e6
 set idd_active_ua = "$&idd_active_ua"
 
 * vddd lost: the current counts only with both enables below 10 % of vdda over its window
-meas tran idd_lost avg i(vsup) from=170u to=200u > /dev/null
-meas tran bias_left max v(xtop.en_bias) from=170u to=200u > /dev/null
-meas tran buf_left max v(xtop.en_buf) from=170u to=200u > /dev/null
+* In a 200 us record the current from 60 to 80 us was within 0.3 % of the one from 170 to
+* 200 us at tt and fast (3.3 V), so the record ends at 80 us.
+meas tran idd_lost avg i(vsup) from=60u to=80u > /dev/null
+meas tran bias_left max v(xtop.en_bias) from=60u to=80u > /dev/null
+meas tran buf_left max v(xtop.en_buf) from=60u to=80u > /dev/null
 let enables_left = (bias_left ge 0.1 * $supply_v) + (buf_left ge 0.1 * $supply_v)
 set enables_left = "$&enables_left"
 set bias_left = "$&bias_left"
@@ -102,7 +104,7 @@ if branch_ok eq 1
   if $enables_left eq 0
     echo "idd_vddd_lost_na = $idd_vddd_lost_na"
   else
-    echo "enables still on 150 us after vddd reached 0: en_bias $bias_left V, en_buf $buf_left V"
+    echo "enables still on 10 us after vddd reached 0: en_bias $bias_left V, en_buf $buf_left V"
   end
 end
 .endc

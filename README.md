@@ -75,6 +75,14 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.0 | 54.5 | missed at slow |
 | levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
 | idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.922 | | | met |
+| idd_vddd_lost (own) | supply, 3.3 V, vddd lost while awake | whole | at most 2 nA | 0.266 | | | met |
+| supply_branch (own) | supply, 3.3 V | whole | 1 | 1 | | 1 | met |
+| levelshift_off_no_vddd (own) | levelshift, vddd at 0, 1.5 to 3.3 V | schematic | at most 0.1 V | 1e-9 | 3e-11 | 8e-8 | met |
+| levelshift_drop_off (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 us | 0.42 | 0.46 | 0.48 | met |
+| vddd_sag_ready_low (own) | vddd_sag | whole | at most 0.1 V | 0.00008 | 0.00008 | 0.00007 | met |
+| vddd_sag_settling (own) | vddd_sag | whole | at most 1 mV | 0.373 | 0.198 | 0.323 | met |
+| vddd_sag_overshoot (own) | vddd_sag | whole | at most 1 mV | 0.0004 | 0 | 0.074 | met |
+| vddd_sag_ready (own) | vddd_sag | whole | at least 0 us | 12.9 | 10.8 | 14.7 | met |
 | solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0006 | 0.012 | 0.00001 | met |
 | well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
 | bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.64 | 1.51 | met |
@@ -111,6 +119,12 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | buffer offset without mismatch (mV) | buffer_pm | 0.082 | 0.074 | 0.098 |
 | buffer offset, sigma of the 20 samples (mV) | vout_tc | 3.30 | | |
 | bias current (uA) | bias_start | 0.201 | 0.163 | 0.276 |
+| bias generator's own start, buffer held off (us) | bias_start | 1.89 | 1.98 | 1.73 |
+| margin of the own start against the 3 us gap (us) | bias_start | 1.11 | 1.02 | 1.27 |
+| drop-out level of vddd, 1.5 V and 3.3 V (V) | levelshift | 0.402, 0.545 | 0.464, 0.636 | 0.312, 0.438 |
+| droop and recovery to 1 mV, 1 uA load step, 10 pF (mV, us) | load_step, signoff sim | 18.9, 5.11 | 23.3, 6.35 | 14.7, 3.85 |
+| overshoot and recovery at the load's release (mV, us) | load_step, signoff sim | 19.7, 5.40 | 24.7, 7.12 | 15.0, 3.89 |
+| output impedance at 10 Hz and 10 kHz, 10 pF (ohm) | buffer_zout, signoff sim | 38, 2081 | 41, 2882 | 36, 1383 |
 | VREF's TC at VOUT's best code (ppm/C) | vout_tc | 26.7 | 90.0 | 12.5 |
 
 The core's schematic and its extracted netlist agree within 1.3 ppm/C on tc_trimmed and within
