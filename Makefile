@@ -62,9 +62,20 @@ seq-bench: build/elkora_seq.sp build/elkora_seq.v
 # result is taken, so one failure does not hide another
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed once all
+# have ended. The drawn core's run fits beside the whole circuit's long transients.
 test: build/elkora_seq.sp build/elkora_seq.v layout
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -f build/signoff-*.log build/signoff-*.status
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff-$$name.log; \
+		test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # the whole circuit waking at the typical corner
 wake: build/elkora_seq.sp
