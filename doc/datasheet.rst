@@ -70,15 +70,15 @@ ready        wake_cycles cycles after en_bias (0 selects 25, counts below 17 cou
 
 Enable low, or rst_n low, clears all three without a clock, so the system may stop clk
 together with enable. At the default count, READY rises 26.75 us after enable when enable
-rises a quarter cycle after a clock edge, and with 5 pF the output is within 1 mV 13.4, 15.6
-and 11.4 us after enable at tt, slow and fast (wake). Counts below 16 are raised to 16, the
+rises a quarter cycle after a clock edge, and with 5 pF the output is within 1 mV 14.4, 16.7
+and 12.4 us after enable at tt, slow and fast (wake). Counts below 17 are raised to 17, the
 smallest count at which the output is within 1 mV at READY at every corner with 5 and 10 pF
-(14, at slow) plus two cycles. At the floor READY rises 17.75 us after enable.
+(15, at slow) plus two cycles. At the floor READY rises 18.75 us after enable.
 
 The buffer's first stage is precharged while the bias generator starts and the buffer is
 still off, so when the buffer is enabled VOUT rises from vss to its value without passing it.
 Over a first wake, a wake dropped during its count and one 5 us after the drop, the largest
-peak of VOUT above its settled value is 0.106 mV (fast, 10 pF; wake), so a wake 5 us after
+peak of VOUT above its settled value is 0.100 mV (fast, 10 pF; wake), so a wake 5 us after
 a dropped one is as clean as the first. While the bias generator starts, VOUT is held at vss
 within 1.75 mV, and after a disable it dips at most 1.46 mV below vss. At the buffer's enable
 edge it dips to 5.0, 3.9 and 8.5 mV below vss at tt, slow and fast for about 15 ns, before
@@ -98,7 +98,7 @@ and the current stays above twice its final value for about 0.7 us.
 The sequencer passes its self-checking testbench with no failure on the RTL and on the
 synthesised netlist (seq_bench, Icarus). Through the kit's OpenROAD flow it routes with no
 violation (the router's count and the kit's KLayout deck), with 9.16 ns of setup slack and
-0.110 ns of hold slack, recovery and removal included, at the slow and fast Liberty corners
+0.111 ns of hold slack, recovery and removal included, at the slow and fast Liberty corners
 with a 5 % derate (seq_flow).
 
 Electrical characteristics
@@ -224,75 +224,91 @@ same netlists.
      - nA
      - whole
      - supply
+   * - vdda current, vddd lost while awake
+     - tt, 27 C, 3.3 V, 10 us after vddd reaches 0
+     -
+     - 0.267
+     -
+     - nA
+     - whole
+     - supply
+   * - drop-out level of vddd
+     - 1.5 to 3.3 V
+     - 0.31
+     - 0.46
+     - 0.64
+     - V
+     - schematic
+     - levelshift
    * - vdda current, active
      - tt, 27 C, 3.3 V
      -
-     - 3.17
+     - 3.26
      -
      - uA
      - whole
      - supply
    * - output error 20 us after enable
      - 5 pF, code 16
-     - 0.217
-     - 0.380
-     - 0.380
+     - 0.108
+     - 0.358
+     - 0.358
      - mV
      - whole
      - wake
    * - output error 20 us after enable
      - 10 pF, code 16
-     - 0.218
-     - 0.392
-     - 0.392
+     - 0.186
+     - 0.379
+     - 0.379
      - mV
      - whole
      - wake
    * - output within 1 mV after enable
      - 5 pF, code 16
-     - 11.4
-     - 13.4
-     - 15.6
+     - 12.4
+     - 14.4
+     - 16.7
      - us
      - whole
      - wake
    * - output within 1 mV after enable
      - 10 pF, code 16
-     - 11.0
-     - 13.0
-     - 15.0
+     - 12.0
+     - 14.0
+     - 16.3
      - us
      - whole
      - wake
    * - READY after the output is within 1 mV
      - wake_cycles 0 (25), 5 pF
-     - 11.2
-     - 13.3
-     - 15.4
+     - 10.1
+     - 12.3
+     - 14.4
      - us
      - whole
      - wake
    * - READY after the output is within 1 mV
-     - floor count (16), 5 and 10 pF
-     - 3.24
+     - floor count (17), 5 and 10 pF
+     - 2.98
      - 4.93
-     - 7.15
+     - 7.14
      - us
      - whole
      - wake
    * - output peak above its settled value
      - first wake, dropped wake, wake 5 us after, 5 and 10 pF
-     - 0.00056
-     - 0.0011
-     - 0.106
+     - 0.00048
+     - 0.00066
+     - 0.100
      - mV
      - whole
      - wake
    * - charge kick on VREF at enable
      - code 16
-     - 0.149
-     - 0.403
-     - 0.403
+     - 0.154
+     - 0.404
+     - 0.404
      - mV
      - whole
      - wake
@@ -457,10 +473,18 @@ same netlists.
      - extracted
      - core_startup
    * - bias start-up to within 5 %
-     - after enable
-     - 2.01
-     - 2.01
-     - 2.01
+     - after enable, the buffer enabled 3 us later
+     - 3.01
+     - 3.01
+     - 3.01
+     - us
+     - schematic
+     - bias_start
+   * - bias generator's own start to within 5 %
+     - after enable, the buffer held off
+     - 1.73
+     - 1.89
+     - 1.98
      - us
      - schematic
      - bias_start
@@ -479,7 +503,12 @@ active at tt and 3.3 V, 1 mV at 20 us after enable and 55 deg of phase margin. T
 start-up misses its 0.5 s at the slow corner on the extracted core (0.446 s on the schematic),
 and the noise misses the stretch goal of 60 uV at the slow corner. Both are listed in
 ``signoff/pending`` with their reasons. The overshoot, the READY floor and VOUT's temperature
-coefficient are the project's own rows (at most 1 mV, at least 0 us, and 150 and 300 ppm/C).
+coefficient are the project's own rows (at most 1 mV, at least 0 us, and 150 and 300 ppm/C),
+as are the level shifters without vddd (at most 0.1 V at an operating point, off within
+100 us of vddd's loss), the current after vddd is lost (at most 2 nA) and the wake after a
+vddd sag (READY at most 0.1 V during it, and the wake's limits after it). The bias start-up
+row is met at the bench's buffer edge, 3 us after the bias enable, and the bias generator's
+own start is the figure that describes it.
 
 The untrimmed output and the buffer's offset are reported and not bound, because the trim
 serves the drift only. The buffer's input devices are 1 um by 2.75 um, the largest whose

@@ -514,7 +514,7 @@ Level shifters stay enabled when vddd falls
 
    With the macro awake and vddd falling to 0 in 10 us, both enables now drop at vddd of
    about 0.52 V at tt and 0.40 V at fast (3.3 V) and near 0 V at slow (1.5 V), and vdda
-   then draws 0.266 nA at tt and 3.3 V, its power-down current (``signoff sim`` supply,
+   then draws 0.267 nA at tt and 3.3 V, its power-down current (whole CI run, supply,
    idd_vddd_lost_na). As they drop, vdda sees a pulse of about 0.1 us, 240 uA at its peak
    and 2.5 pC at tt and 3.3 V, while the slowly falling x node passes through the output
    inverter's shoot-through. The pull-up also sets a drop-out level of vddd, below which an
@@ -575,6 +575,19 @@ Supply and sag benches stopped at slow with the lower charge tolerance
    clock was a pulse of zero height, which still sets a breakpoint at every edge, and its
    1.5 s start-up for the branch check ran at about 0.3 ms of circuit time a minute. The
    clock is now a flat pwl there, and the start-up takes under a minute.
+
+The whole CI run took more than 30 minutes
+   With vddd_sag, the longer supply record and the lower charge tolerance, the whole run of
+   ``.ci/run`` from a clean clone took 1919 s. The whole circuit's sign-off holds eleven
+   transients of 8 to 17 minutes (six wakes, three sags, two supply runs) on 8 cores, so
+   three of them start only when the first ones end. The supply_branch row at fast and
+   3.3 V had also added a third supply run beside the stretch row's run at fast, and the
+   supply record ran 150 us past vddd's loss. In that run the current from 60 to 80 us was
+   within 0.3 % of the current from 170 to 200 us at tt and fast, so the record now ends at
+   80 us, and the branch check at fast shares the stretch row's run. That gave 1831 s. The
+   two configurations now run side by side in ``make test``, because the drawn core's run
+   fits beside the long transients. The whole run then took 1716 s, with both
+   configurations SIGNOFF OPEN on their listed items.
 
 Wake records with repeated times
    A completed wake at tt failed its post with "0 enables in the record". ngspice had taken

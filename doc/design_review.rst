@@ -366,7 +366,7 @@ extracted core, and the level shifter, bias generator and buffer as schematics.
      - levelshift at tt, slow and fast (``signoff sim``, schematic): the highest enable output
        at an operating point with vddd at 0 is 82 nV (fast), both enables are off 0.08 to
        0.48 us after vddd reaches 0, and the pull-up flips in 5.38 ns at slow and 3.3 V.
-       supply at tt and 3.3 V: 0.266 nA once vddd has fallen with the macro awake (own row
+       supply at tt and 3.3 V: 0.267 nA once vddd has fallen with the macro awake (own row
        idd_vddd_lost). The planted fault levelshift_no_pull_up removes the pull-up.
    * - 39
      - minor

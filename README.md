@@ -59,25 +59,25 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | tc_mismatch | core_tc, 20 samples | extracted | at most 300 ppm/C | 29.5 worst | | | met |
 | line_sensitivity | core_ls | extracted | at most 0.5 %/V | 0.045 | 0.031 | 0.145 | met |
 | idd_power_down | supply, 3.3 V | whole | at most 2 nA | 0.266 | | | met |
-| idd_active | supply, 3.3 V | whole | at most 4 uA | 3.17 | | | met |
-| wake_settling | wake | whole | at most 1 mV | 0.380 | 0.224 | 0.217 | met |
+| idd_active | supply, 3.3 V | whole | at most 4 uA | 3.26 | | | met |
+| wake_settling | wake | whole | at most 1 mV | 0.358 | 0.108 | 0.226 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 82.5 | 83.1 | 82.0 | met |
 | core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow |
-| wake_ready | wake | whole | at least 0 us | 13.3 | 11.2 | 15.4 | met |
+| wake_ready | wake | whole | at least 0 us | 12.3 | 10.1 | 14.4 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
-| bias_startup | bias_start | schematic | at most 5 us | 2.01 | 2.01 | 2.01 | met |
+| bias_startup | bias_start | schematic | at most 5 us | 3.01 | 3.01 | 3.01 | met |
 | model_agreement | model | extracted and model | at most 1 mV | 0.086 | | | met |
 | sequencer_bench | seq_bench | RTL and gates | 0 failures | 0 | | | met |
 | sequencer_routing | seq_flow | routed | 0 violations | 0 | | | met |
 | sequencer_setup_slack | seq_flow | routed, slow and fast | at least 0 ns | 9.16 | | | met |
-| sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.110 | | | met |
+| sequencer_hold_slack | seq_flow | routed, slow and fast | at least 0 ns | 0.111 | | | met |
 | idd_power_down_hot (stretch) | supply | whole | at most 20 nA | | | 17.6 | met |
 | noise (stretch) | noise | whole | at most 60 uV | 52.1 | 65.0 | 54.5 | missed at slow |
-| levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.66 | 8.98 | 7.13 | met |
+| levelshift_flip (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 ns | 7.74 | 9.08 | 7.20 | met |
 | idd_no_vddd (own) | supply, 3.3 V, vddd at 0 | whole | at most 2 nA | 0.922 | | | met |
-| idd_vddd_lost (own) | supply, 3.3 V, vddd lost while awake | whole | at most 2 nA | 0.266 | | | met |
+| idd_vddd_lost (own) | supply, 3.3 V, vddd lost while awake | whole | at most 2 nA | 0.267 | | | met |
 | supply_branch (own) | supply, 3.3 V | whole | 1 | 1 | | 1 | met |
-| levelshift_off_no_vddd (own) | levelshift, vddd at 0, 1.5 to 3.3 V | schematic | at most 0.1 V | 1e-9 | 3e-11 | 8e-8 | met |
+| levelshift_off_no_vddd (own) | levelshift, vddd at 0, 1.5 to 3.3 V | schematic | at most 0.1 V | 1e-9 | 2e-11 | 8e-8 | met |
 | levelshift_drop_off (own) | levelshift, 1.5 V and 3.3 V | schematic | at most 100 us | 0.42 | 0.46 | 0.48 | met |
 | vddd_sag_ready_low (own) | vddd_sag | whole | at most 0.1 V | 0.00008 | 0.00008 | 0.00007 | met |
 | vddd_sag_settling (own) | vddd_sag | whole | at most 1 mV | 0.373 | 0.198 | 0.323 | met |
@@ -86,11 +86,11 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | solver_options (own) | core_tc | extracted | at most 0.1 mV | 0.0006 | 0.012 | 0.00001 | met |
 | well_leakage (own) | core_tc | extracted | at most 0.5 mV | 0.007 | 0.010 | 0.020 | met |
 | bias_start_on_ramp (own) | bias_start, 1 us and 1 ms ramps | schematic | at most 5 us | 1.59 | 1.64 | 1.51 | met |
-| wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00056 | 0.0011 | 0.093 | met |
-| wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.0011 | 0.00064 | 0.106 | met |
+| wake_overshoot (own) | wake, three wakes, 5 pF | whole | at most 1 mV | 0.00048 | 0.0021 | 0.086 | met |
+| wake_overshoot_10p (own) | wake, three wakes, 10 pF | whole | at most 1 mV | 0.00066 | 0.0014 | 0.100 | met |
 | buffer_wake_overshoot (own) | buffer_wake, 5 pF and 10 pF | schematic | at most 1 mV | 0.00044 | 0.0020 | 0.0011 | met |
-| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 3.24 | 6.76 | met |
-| wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.36 | 3.68 | 7.15 | met |
+| wake_ready_floor (own) | wake, floor count, 5 pF | whole | at least 0 us | 4.93 | 2.98 | 6.75 | met |
+| wake_ready_floor_10p (own) | wake, floor count, 10 pF | whole | at least 0 us | 5.37 | 3.48 | 7.14 | met |
 | vout_tc_trimmed (own) | vout_tc | whole | at most 150 ppm/C | 26.9 (code 9) | 89.2 (code 31) | 13.0 (code 5) | met |
 | vout_tc_mismatch (own) | vout_tc, 20 samples | whole | at most 300 ppm/C | 29.6 worst | | | met |
 
@@ -110,10 +110,10 @@ fault of the tool, listed in `signoff/pending`). Other figures of the same run:
 | VREF at the best code (mV), extracted core | core_tc | 198.9 | 165.1 | 222.6 |
 | TC at code 16, untrimmed (ppm/C), extracted core | core_tc | 87.1 | 144.7 | 123.6 |
 | buffered output at code 16 (mV) | wake | 193.8 | 172.4 | 213.7 |
-| enable kick on VREF (mV) | wake | 0.403 | 0.357 | 0.149 |
-| output within 1 mV after enable, 5 pF (us) | wake | 13.4 | 15.6 | 11.4 |
-| output error 20 us after enable, 10 pF (mV) | wake | 0.392 | 0.273 | 0.218 |
-| smallest count settled at READY, 5 pF and 10 pF | wake | 12, 12 | 14, 14 | 10, 10 |
+| enable kick on VREF (mV) | wake | 0.404 | 0.357 | 0.154 |
+| output within 1 mV after enable, 5 pF (us) | wake | 14.4 | 16.7 | 12.4 |
+| output error 20 us after enable, 5 pF (mV) | wake | 0.358 | 0.108 | 0.226 |
+| smallest count settled at READY, 5 pF and 10 pF | wake | 13, 13 | 15, 15 | 11, 11 |
 | buffer source and sink current, 10 pF (uA) | buffer_drive, signoff sim | 2.26, 597 | 1.79, 443 | 3.18, 1216 |
 | buffer rise rate, 100 mV step, 10 pF (V/us) | buffer_drive, signoff sim | 0.0227 | 0.0182 | 0.0292 |
 | buffer offset without mismatch (mV) | buffer_pm | 0.082 | 0.074 | 0.098 |
@@ -169,18 +169,18 @@ transistors:
     make wake
 
 The tests, the unit tests of the measurements followed by the whole sign-off of every
-configuration in `signoff/`, as CI runs them:
+configuration in `signoff/` (side by side, each printed once all have ended), as CI runs them:
 
     make test
 
-The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 18 minutes
-on 8 cores (1062 s, of which `make test` took 1052 s). Both configurations ended SIGNOFF OPEN,
-with the open items listed in `signoff/pending`. Five planted faults were caught: the buffer's
-Miller capacitor drawn at a ninth of its area (buffer_phase_margin), the buffer's first-stage
-clamp held through the precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged
-(model_agreement), READY one cycle early (sequencer_bench) and the packed gate buses of the
-core (DRC). The sixth, the M5A well on vbot, is not counted as caught, for the reason given in
-`signoff/pending`.
+The last whole run of `.ci/run` from a clean clone, with an empty HOME, took about 29
+minutes on 8 cores (1716 s, of which `make test` took 1705 s). Both configurations ended
+SIGNOFF OPEN, with the open items listed in `signoff/pending`. Six planted faults were caught: the buffer's Miller capacitor drawn at a
+ninth of its area (buffer_phase_margin), the buffer's first-stage clamp held through the
+precharge (buffer_wake_overshoot), trim units 3 and 4 exchanged (model_agreement), READY one
+cycle early (sequencer_bench), the level shifter's pull-up removed (levelshift_off_no_vddd)
+and the packed gate buses of the core (DRC). The seventh, the M5A well on vbot, is not
+counted as caught, for the reason given in `signoff/pending`.
 
 `make` alone synthesises `rtl/elkora_seq.sv` onto sg13g2_stdcell and writes its SPICE and
 Verilog netlists to `build/`. `make seq-bench` runs the sequencer's self-checking testbench in
