@@ -316,6 +316,19 @@ def _wake(time, vout, vref, ready, rise, fall, logic):
     return {"final": final, "last": last, "kick": kick, "ready": ready_at, "settled": settled, "end": end}
 
 
+def _wake_figures(time, vout, rise, wake):
+    """Figures of one wake from rise: error 20 us on, READY margin, output, kick and timing."""
+    error = measure.value_at(time, vout, rise + 20e-6) - wake["final"]
+    return {
+        "settle_error_mv": abs(error) * 1e3,
+        "ready_margin_us": (wake["ready"] - wake["settled"]) * 1e6,
+        "vout_mv": wake["final"] * 1e3,
+        "vref_kick_mv": abs(wake["kick"]) * 1e3,
+        "settle_us": (wake["settled"] - rise) * 1e6,
+        "ready_us": (wake["ready"] - rise) * 1e6,
+    }
+
+
 def _overshoots(time, vout, spans, targets):
     """Peak of the output above its settled value in each wake, numbered from 1."""
     overshoot = {}
@@ -340,7 +353,6 @@ def wake(folder):
     first = _wake(time, vout, vref, ready, *spans[0], logic)
     third = _wake(time, vout, vref, ready, *spans[2], logic)
     rise = spans[0][0]
-    error = measure.value_at(time, vout, rise + 20e-6) - first["final"]
 
     # the dropped wake is judged against the final value of the next
     overshoot = _overshoots(time, vout, spans, (first["last"], third["last"], third["last"]))
@@ -349,12 +361,7 @@ def wake(folder):
     # count at which READY would rise just after the first wake settled, from the default count's edge
     settled_count = math.ceil((first["settled"] - first["ready"]) / CLOCK_PERIOD + DEFAULT_COUNT)
     return {
-        "settle_error_mv": abs(error) * 1e3,
-        "ready_margin_us": (first["ready"] - first["settled"]) * 1e6,
-        "vout_mv": first["final"] * 1e3,
-        "vref_kick_mv": abs(first["kick"]) * 1e3,
-        "settle_us": (first["settled"] - rise) * 1e6,
-        "ready_us": (first["ready"] - rise) * 1e6,
+        **_wake_figures(time, vout, rise, first),
         "overshoot_mv": overshoot[worst] * 1e3,
         "overshoot_worst_wake": worst,
         "settled_count": settled_count,
@@ -501,16 +508,10 @@ def vddd_sag(folder):
     # the wake after the sag starts when rst_n is released and runs to the end of the record
     rise = measure.first_crossing(time, columns["v(rst_n)"], logic / 2, rising=True, start=start)
     after = _wake(time, vout, vref, ready, rise, math.inf, logic)
-    error = measure.value_at(time, vout, rise + 20e-6) - after["final"]
     overshoot = _overshoots(time, vout, [(rise, after["end"])], [after["last"]])[1]
     return {
         "ready_sag_max_v": max(during),
-        "settle_error_mv": abs(error) * 1e3,
-        "ready_margin_us": (after["ready"] - after["settled"]) * 1e6,
-        "vout_mv": after["final"] * 1e3,
-        "vref_kick_mv": abs(after["kick"]) * 1e3,
-        "settle_us": (after["settled"] - rise) * 1e6,
-        "ready_us": (after["ready"] - rise) * 1e6,
+        **_wake_figures(time, vout, rise, after),
         "overshoot_mv": overshoot * 1e3,
     }
 
