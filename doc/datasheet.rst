@@ -465,7 +465,7 @@ same netlists.
      - whole
      - noise
    * - core start-up to within 1 mV
-     - 1 ms vdda ramp, codes 0, 16, 31
+     - 1 ms vdda ramp, codes 0, 16, 31, longer at ss, 0 C, 3.3 V
      - 0.0016
      - 0.025
      - 0.838
@@ -500,9 +500,10 @@ same netlists.
 The limits of the specification are 150 ppm/C for the trimmed temperature coefficient at every
 corner and 300 ppm/C for the worst mismatch sample, 0.5 %/V, 2 nA in power-down and 4 uA
 active at tt and 3.3 V, 1 mV at 20 us after enable and 55 deg of phase margin. The core's
-start-up misses its 0.5 s at the slow corner on the extracted core (0.446 s on the schematic),
-and the noise misses the stretch goal of 60 uV at the slow corner. Both are listed in
-``signoff/pending`` with their reasons. The overshoot, the READY floor and VOUT's temperature
+start-up misses its 0.5 s at the slow corner on the extracted core, and by more at ss, 0 C
+with vdda at 3.3 V (0.446 s on the schematic at the slow corner), and the noise misses the
+stretch goal of 60 uV at the slow corner. Both are listed in ``signoff/pending`` with their
+reasons. The overshoot, the READY floor and VOUT's temperature
 coefficient are the project's own rows (at most 1 mV, at least 0 us, and 150 and 300 ppm/C),
 as are the level shifters without vddd (at most 0.1 V at an operating point, off within
 100 us of vddd's loss), the current after vddd is lost (at most 2 nA) and the wake after a

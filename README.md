@@ -62,7 +62,7 @@ schematic). Open rows are listed with their reasons in `signoff/pending`.
 | idd_active | supply, 3.3 V | whole | at most 4 uA | 3.26 | | | met |
 | wake_settling | wake | whole | at most 1 mV | 0.358 | 0.108 | 0.226 | met |
 | buffer_phase_margin | buffer_pm, 5 pF and 10 pF | schematic | at least 55 deg | 82.5 | 83.1 | 82.0 | met |
-| core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow |
+| core_startup | core_startup | extracted | at most 0.5 s | 0.025 | 0.838 | 0.0016 | missed at slow, and by more at ss, 0 C, 3.3 V |
 | wake_ready | wake | whole | at least 0 us | 12.3 | 10.1 | 14.4 | met |
 | function_typical | wake, code 16 | whole | 180 to 220 mV | 193.8 | | | met |
 | bias_startup | bias_start | schematic | at most 5 us | 3.01 | 3.01 | 3.01 | met |
